@@ -1,0 +1,122 @@
+TARMON comparator_step: decision delay and sign at small and large overdrive, static preamp gain, core current
+.param vid=1m clock_high={vdd}
+
+* core supply, and a separate one for the stand-in loads so that the comparator current is seen alone
+vsupply supply 0 dc {vdd}
+rsupply supply core 1
+vload_supply load_supply 0 dc {vdd}
+rload_supply load_supply load 1
+
+* inputs at 1.0 V through stand-ins of the divider tap and its twin
+vtap tap_source 0 dc {1.0+vid/2} ac 0.5
+rtap tap_source inp 89k
+ctap inp 0 1p
+vref ref_source 0 dc {1.0-vid/2} ac -0.5
+rref ref_source inn 89k
+cref inn 0 1p
+
+* clock and bias
+vclock clock_source 0 pulse(0 {clock_high} 100n 1n 1n 49n 100n)
+rclock clock_source clk 50
+ibias 0 ibias dc 1u
+rbias ibias 0 10meg
+cbias ibias 0 1p
+
+xcomp core 0 clk inp inn tail outp outn comparator
+xmirror core 0 ibias tail aux tail_mirror
+
+* stand-in for the core check tail on aux, an nmos follower from the 1.0 V level
+vfollower follower_gate 0 dc 1.0
+xaux_load load follower_gate aux 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stand-ins for the out_latch detectors, skewed inverters of about 5 fF
+xdetp_p detp outp load load sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetp_n detp outp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetn_p detn outn load load sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetn_n detn outn 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+let level = @vsupply[dc]
+let half = level/2
+
+* five cycles at each overdrive, measured in the fifth
+foreach case 1 2 3 4 5 6
+  if $case = 1
+    set name = p1mv
+    alterparam vid=1m
+  end
+  if $case = 2
+    set name = m1mv
+    alterparam vid=-1m
+  end
+  if $case = 3
+    set name = p10mv
+    alterparam vid=10m
+  end
+  if $case = 4
+    set name = m10mv
+    alterparam vid=-10m
+  end
+  if $case = 5
+    set name = p0p5mv
+    alterparam vid=0.5m
+  end
+  if $case = 6
+    set name = m0p5mv
+    alterparam vid=-0.5m
+  end
+  reset
+  tran 20p 560n
+  meas tran outp_final find v(outp) at=545n
+  meas tran outn_final find v(outn) at=545n
+  let decision_$name = (outp_final - outn_final)/level
+  print decision_$name
+  if outp_final > outn_final
+    meas tran delay trig v(clk) val=$&half rise=5 targ v(outn) val=$&half fall=1 td=500n
+    meas tran winner_min min v(outp) from=500n to=550n
+  else
+    meas tran delay trig v(clk) val=$&half rise=5 targ v(outp) val=$&half fall=1 td=500n
+    meas tran winner_min min v(outn) from=500n to=550n
+  end
+  let delay_ns_$name = delay*1e9
+  let winner_dip_v_$name = winner_min
+  print delay_ns_$name winner_dip_v_$name
+
+  if $case = 3
+    * p - q settling after the falling clock edge, from the last crossing of 63 % of its final value
+    let pq = v(xcomp.p) - v(xcomp.q)
+    meas tran pq_final find pq at=499n
+    let pq_63 = 0.632*pq_final
+    meas tran clock_fall when v(clk)=$&half fall=4
+    meas tran pq_settled when pq=$&pq_63 cross=last from=451n to=499n
+    let pq_t63_ns = (pq_settled - clock_fall)*1e9
+    print pq_t63_ns
+    set wr_singlescale
+    set wr_vecnames
+    wrdata comparator_step.txt v(clk) v(outp) v(outn) v(xcomp.p) v(xcomp.q) v(tail) v(inp) v(inn) v(ibias)
+  end
+
+  if $case = 1
+    meas tran core_average avg i(vsupply) from=100n to=500n
+    let comparator_ua = -1e6*core_average
+    print comparator_ua
+  end
+end
+
+* static preamp gain and its time constant with the clock held low
+alterparam vid=0
+alterparam clock_high=0
+reset
+op
+let tail_v = v(tail)
+let p_v = v(xcomp.p)
+print tail_v p_v
+ac dec 50 1k 10g
+let gain = mag((v(xcomp.p) - v(xcomp.q))/(v(inp) - v(inn)))
+meas ac static_gain find gain at=1k
+let corner_gain = static_gain/sqrt(2)
+meas ac corner_hz when gain=$&corner_gain fall=1
+let pq_tau_ns = 1e9/(2*pi*corner_hz)
+print static_gain pq_tau_ns
+.endc
+.end

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each failure met while building TARMON, with its cause and its fix. Figures are from
+schematic simulations in ngspice unless a line says otherwise.
+
+Divider
+-------
+
+Threshold drift at 125 C from mux leakage
+   With a 2 um mux nfet, the junction leakage of the 32 string nodes (about 25 pA each)
+   loaded the string and moved the threshold by +0.44 mV at the rail at 125 C. The nfet
+   was cut to 0.42 um and the off-gate load was repeated on the twin node with dummy
+   gates, after which the drift over temperature was 0.05 mV or less (`divider_op`).
+
+Decoder leakage at ff, 125 C
+   With L = 0.15 um logic the decoder drew 2.9 uA from the core at ff_hot, from about
+   140 devices that are off. At L = 0.35 um it draws 3.5 nA.
+
+Clock kick not common-mode
+   The reference node lacked the junction, overlap and n-well load of the 31 off mux
+   gates on the tap, so the two inputs saw different kicks and left -2.15 mV of tap less
+   reference at the decision instant. Dummy off gates, an equal n-well and an equal wire
+   load on `ref` brought it to +0.71 mV with a stand-in kick.
+
+Mux resistance read as noise
+   Reading the path resistance from an operating point with a 1 nA test current gave a
+   drop of a few microvolts, close to ngspice's vntol, and figures that did not vary
+   smoothly with code. The `mux` bench takes a `.tf` transfer resistance instead.
+
+Comparator and tail mirror
+--------------------------
+
+Latch offset
+   With minimum-size M3 to M6 the latch added up to 3 mV of input-referred offset in one
+   sample, because their threshold mismatch of 12 to 21 mV is divided only by the
+   preamplifier gain. At 2/0.5 um they add about 0.35 mV sigma and the decision delay
+   stays near 1 ns.
+
+Noise bandwidth
+   With only about 10 fF on P and Q the preamplifier's noise bandwidth was 85 MHz and
+   the input-referred estimate 0.28 mV at tt. An 8 fF MIM capacitor from P to Q brought
+   it to 0.19 mV with the settling constant still under 10 ns.
+
+Kick on the mirror's bottom gates
+   When the tail node falls to ground in evaluation, the four tail devices enter triode
+   and pull charge from their common gate, a 25 mV kick that swung the aux current from
+   0.6 to 1.8 uA. A 1 pF MIM capacitor on that gate reduced the ripple to about 15 %
+   peak to peak.
+
+Gain lost to the bias source's shunt
+   The bench's 10 Mohm across the bias source takes 7.5 % of the 1 uA, so the static
+   tail is 3.7 uA and the gain at tt fell to 9.0. R1 and R2 were raised from 200 to
+   220 kohm, which restored 9.76.
+
+Bench scripting
+---------------
+
+ngspice control blocks
+   Several figures vanished or runs were voided by the control language: a vector named
+   like a circuit node reads the node, a name with a digit after an underscore does not
+   print, a string compared with `if` raises a warning that voids the run, and a vector
+   made with `let` in one plot is lost when the next analysis starts. Benches use
+   letter-first names, numeric loop cases and explicit plot names.
+
+Icarus runs once in a process
+   In `d_cosim`, Icarus refuses a second analysis in the same process ("This VVP
+   simulation has already run and can not be reused"), even in a newly loaded circuit,
+   and its outputs stay at zero. The trim bench therefore loads the search circuit and
+   the bisection circuit one after the other into one ngspice, from the same seed, and
+   checks with a witness transistor that both drew the same mismatch.
+
+Unknown levels from the input bridges
+   With in_low below in_high, the adc_bridge passes an unknown between them, and the
+   kit's clock-gate model took the clock's edge into the unknown as a rising edge, so the
+   search started one cycle early. The bridges now switch at half the core with no
+   unknown band.

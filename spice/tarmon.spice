@@ -1,0 +1,15 @@
+* tarmon: divider, comparator core and output latch; code[4:0] comes from tarmon_trim
+
+.subckt tarmon vrail vdd vss vref ibias clk code0 code1 code2 code3 code4 flag
+xdivider vrail vdd vss vref code0 code1 code2 code3 code4 tap ref divider
+xcore vdd vss clk tap ref ibias outp outn aux tarmon_core
+xlatch vdd vss outp outn vref aux flag out_latch
+
+* wire load estimates between blocks
+cwire_tap tap vss 5f
+cwire_ref ref vss 5f
+cwire_outp outp vss 3f
+cwire_outn outn vss 3f
+cwire_aux aux vss 5f
+cwire_vref vref vss 10f
+.ends tarmon

@@ -1,0 +1,187 @@
+"""Trim search with the RTL in d_cosim, then the trimmed threshold across supply and temperature.
+
+Icarus runs once in a process, so the search and the bisection are two circuits
+loaded into one ngspice. They are the same netlist but for the bench's logic
+parts and draw the same mismatch from the same seed; a witness transistor at the
+end of both netlists shows that they did.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from tarmon import design
+from tarmon.bisection import BracketError
+from tarmon.ngspice import Ngspice, SimulationError
+from tarmon.offset import SETUP, DecisionReader, find_threshold, header_lines
+from tarmon.waveform import MeasurementError, logic_level
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/verilog"
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+POINTS = [(1.8, 27), (1.62, -40), (1.62, 125), (1.98, -40), (1.98, 125)]
+SEARCH_STOP = 12.6e-6
+RESOLUTION = 0.2e-3
+NEAR = 0.010
+WITNESS = "i(vwitness)"
+
+
+def compile_logic(folder):
+    target = Path(folder) / "tarmon_trim.vvp"
+    command = [
+        "iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "tarmon_trim_cosim", "-o", str(target),
+        str(ROOT / "benches/cosim/tarmon_trim_cosim.sv"), str(ROOT / "rtl/tarmon_trim.sv"),
+        str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v"),
+    ]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def analog_lines(vdd, rail):
+    return [
+        f".include {ROOT}/spice/tarmon_core.spice",
+        f".include {ROOT}/spice/tarmon.spice",
+        f"vrail rail_source 0 dc {rail}",
+        "rrail rail_source rail 1",
+        f"vsupply supply 0 dc {vdd}",
+        "rsupply supply core 1",
+        f"vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
+        "rclock clock_source clk 50",
+        f"vreference reference_source 0 dc {design.VREF_V}",
+        "rreference reference_source vref 10k",
+        "creference vref 0 2p",
+        "ibias 0 ibias dc 1u",
+        "rbias ibias 0 10meg",
+        "cbias ibias 0 1p",
+        "xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon",
+        "cflag flag 0 20f",
+    ]
+
+
+def witness_lines():
+    return [
+        "vwitness witness_drain 0 dc 0.6",
+        "vwitness_gate witness_gate 0 dc 0.6",
+        "xwitness witness_drain witness_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5",
+    ]
+
+
+def search_lines(vvp, code_in):
+    lines = [
+        "vreset reset_source 0 pwl(0 0 150n 0 151n 1.8)",
+        "rreset reset_source rst_n 1k",
+        "vrun run_source 0 pwl(0 0 250n 0 251n 1.8)",
+        "rrun run_source trim_run 1k",
+    ]
+    for bit in range(5):
+        level = TRIM_VDD if (code_in >> bit) & 1 else 0
+        lines += [f"vcode_in{bit} code_in_source{bit} 0 dc {level}", f"rcode_in{bit} code_in_source{bit} code_in{bit} 1k"]
+    inputs = "clk rst_n trim_run flag code_in4 code_in3 code_in2 code_in1 code_in0"
+    digital_in = " ".join(f"d_{name}" for name in inputs.split())
+    outputs = [f"d_code{b}" for b in range(4, -1, -1)] + [f"d_trim_code{b}" for b in range(4, -1, -1)] + ["d_trim_done"]
+    lines += [
+        f"abridge_in [{inputs}] [{digital_in}] logic_in",
+        f".model logic_in adc_bridge in_low={TRIM_VDD / 2} in_high={TRIM_VDD / 2} rise_delay=50p fall_delay=50p",
+        f"alogic [{digital_in}] [{' '.join(outputs)}] trim_logic",
+        f'.model trim_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"abridge_out [{' '.join(outputs)}] [{' '.join(name[2:] + '_cell' for name in outputs)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={TRIM_VDD} t_rise=150p t_fall=150p",
+    ]
+    for bit in range(5):
+        lines += [f"rcode{bit} code{bit}_cell code{bit} 1k", f"rtrim_code{bit} trim_code{bit}_cell 0 1meg"]
+    lines += ["rtrim_done trim_done_cell 0 1meg"]
+    return lines
+
+
+def fixed_code_lines(code, vdd):
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0
+        lines += [f"vcode_in{bit} code_in_source{bit} 0 dc {level}", f"rcode{bit} code_in_source{bit} code{bit} 1k"]
+    return lines
+
+
+def read_code(ng, names, supply):
+    bits = [logic_level(ng.vector(name)[-1], supply) for name in names]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def run(folder, log):
+    ng = Ngspice(log=log)
+    for line in SETUP:
+        ng.command(line)
+    common = ["* tarmon trim"] + header_lines()
+
+    vvp = compile_logic(folder)
+    ng.circuit(common + analog_lines(TRIM_VDD, design.TRIM_RAIL_V) + search_lines(vvp, design.MIDDLE_CODE) + witness_lines())
+    ng.command(f"option temp={TRIM_TEMP}")
+    ng.command(f"tran 10n {SEARCH_STOP:.6g}")
+    witness_search = ng.vector(WITNESS)[0]
+    done = logic_level(ng.vector("v(trim_done_cell)")[-1], TRIM_VDD)
+    if not done:
+        raise MeasurementError("the trim search never finished")
+    code = read_code(ng, [f"v(trim_code{b}_cell)" for b in range(5)], TRIM_VDD)
+    ng.command("destroy all")
+    print(f"code = {code}")
+
+    results = []
+    ng.circuit(common + analog_lines(TRIM_VDD, design.TARGET_V) + fixed_code_lines(code, TRIM_VDD) + witness_lines())
+    ng.command(f"option temp={TRIM_TEMP}")
+    ng.command("op")
+    witness_bisection = ng.vector(WITNESS)[0]
+    ng.command("destroy all")
+    if abs(witness_bisection - witness_search) > 1e-9 * abs(witness_search):
+        raise SimulationError(f"mismatch draw differs between the two circuits ({witness_search:.9g} and {witness_bisection:.9g} A)")
+
+    previous = None
+    for vdd, temp in POINTS:
+        ng.command(f"option temp={temp}")
+        ng.command(f"alter vsupply dc={vdd}")
+        ng.command(f"alter @vclock[pulse] = [ 0 {vdd} 50n 1n 1n 49n 100n ]")
+        for bit in range(5):
+            ng.command(f"alter vcode_in{bit} dc={vdd if (code >> bit) & 1 else 0}")
+
+        def apply(level):
+            ng.command(f"alter vrail dc={level:.6f}")
+
+        pins = [f"v(code{b})" for b in range(5)]
+        read = DecisionReader(ng, "v(flag)", "v(core)", decisions=[3, 4], step=10e-9, extra=pins)
+
+        centre = previous if previous is not None else design.TARGET_V
+        try:
+            level, steps = find_threshold(apply, read, centre - NEAR, centre + NEAR, RESOLUTION)
+        except BracketError:
+            level, steps = find_threshold(apply, read, design.TARGET_V - 0.15, design.TARGET_V + 0.15, RESOLUTION)
+        previous = level
+        mux_code = sum(1 << b for b, name in enumerate(pins) if logic_level(read.last[name][-1], vdd))
+        results.append((vdd, temp, level, mux_code, steps))
+        print(f"point {vdd:.2f} V {temp} C: threshold {level:.5f} V, code at the mux {mux_code}, {steps} steps")
+    return code, results
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "trim.log"), "w") as log:
+        try:
+            code, results = run(folder, log)
+        except SimulationError as error:
+            print(f"trim: simulation failed: {error}", file=sys.stderr)
+            return 1
+        except MeasurementError as error:
+            print(f"trim: not measured: {error}")
+            return 0
+    for vdd, temp, level, mux_code, steps in results:
+        print(f"threshold_v = {level:.6f}")
+        print(f"mux_code = {mux_code}")
+    for vdd, temp, level, mux_code, steps in results:
+        print(f"error_mv = {1e3 * (level - design.TARGET_V):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 0 -80 0 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=tail dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=aux dir=inout}
+T {@symname} -60 -100 0 0 0.3 0.3 {}
+T {@name} 20 70 0 0 0.2 0.2 {}
+T {vdd} 5 -55 0 0 0.2 0.2 {}
+T {vss} 5 40 0 0 0.2 0.2 {}
+T {ibias} -75 -10 0 0 0.2 0.2 {}
+T {tail} 75 -30 0 1 0.2 0.2 {}
+T {aux} 75 10 0 1 0.2 0.2 {}
