@@ -47,12 +47,14 @@ rtl-test:
 signoff: netlists generated
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-design: netlists
+design: $(DESIGN_BENCHES:%=build/design/%.txt)
+
+# one bench's corners run in turn, since signoff sim reuses the bench's run folder
+build/design/%.txt: netlists
 	@mkdir -p build/design
-	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
-		echo "== $$bench $$corner"; \
-		signoff sim signoff/tarmon.toml $$bench --corner $$corner 2>&1 | tee build/design/$$bench.$$corner.txt; \
-	done; done
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/tarmon.toml $* --corner $$corner 2>&1 | tee -a $@.tmp || exit 1; \
+	done; mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -39,18 +39,20 @@ cflag flag 0 20f
 .control
 * decision instants just before the rising edges of cycles 8 and 9
 tran 0.2n 1u
-meas tran dc_difference find v(xdut.tap,xdut.ref) at=0
-meas tran edge8 find v(xdut.tap,xdut.ref) at=849.5n
-meas tran edge9 find v(xdut.tap,xdut.ref) at=949.5n
+let difference = v(xdut.tap) - v(xdut.ref)
+meas tran dc_difference find difference at=0
+meas tran edge8 find difference at=849.5n
+meas tran edge9 find difference at=949.5n
 let residue_c0_mv = 500*(edge8 + edge9) - 1000*dc_difference
 print residue_c0_mv
 destroy all
 alterparam b4=1
 reset
 tran 0.2n 1u
-meas tran dc_difference find v(xdut.tap,xdut.ref) at=0
-meas tran edge8 find v(xdut.tap,xdut.ref) at=849.5n
-meas tran edge9 find v(xdut.tap,xdut.ref) at=949.5n
+let difference = v(xdut.tap) - v(xdut.ref)
+meas tran dc_difference find difference at=0
+meas tran edge8 find difference at=849.5n
+meas tran edge9 find difference at=949.5n
 let residue_c16_mv = 500*(edge8 + edge9) - 1000*dc_difference
 print residue_c16_mv
 destroy all
@@ -60,9 +62,10 @@ alterparam b2=1
 alterparam b3=1
 reset
 tran 0.2n 1u
-meas tran dc_difference find v(xdut.tap,xdut.ref) at=0
-meas tran edge8 find v(xdut.tap,xdut.ref) at=849.5n
-meas tran edge9 find v(xdut.tap,xdut.ref) at=949.5n
+let difference = v(xdut.tap) - v(xdut.ref)
+meas tran dc_difference find difference at=0
+meas tran edge8 find difference at=849.5n
+meas tran edge9 find difference at=949.5n
 let residue_c31_mv = 500*(edge8 + edge9) - 1000*dc_difference
 print residue_c31_mv
 .endc

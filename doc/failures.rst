@@ -53,6 +53,33 @@ Gain lost to the bias source's shunt
    tail is 3.7 uA and the gain at tt fell to 9.0. R1 and R2 were raised from 200 to
    220 kohm, which restored 9.76.
 
+Output latch
+------------
+
+Core check released with no bias current
+   The second-stage pull-up was a pfet_01v8 at L = 0.15 um, whose off leakage of about
+   10 pA outran the pull-downs, so the check released at 1.72 V with no bias. At
+   L = 0.35 um, with lvt leakage defaults on the first-stage output and on `ready`, the
+   check holds with no bias at every corner (`release`).
+
+Engage too early at ss_cold
+   The second-stage pull-up at 1/0.5 um was too weak at about 1 V of gate drive, and the
+   hysteresis shrank to 35 mV. At 2/0.35 um with the sink cut to an eighth of the
+   reference-side current it is 48 to 52 mV.
+
+Flag late on the cold power-up ramp
+   Below about 0.6 V of core at -40 C nothing conducts more than the ramp couples in, so
+   `ready` rode up with the core and the flag passed half the core only at 0.77 V. Three
+   14 fF MIM capacitors tie the hold nodes to their hold levels and an lvt pull-up on the
+   flag driver brings the flag above half the core from 0.55 V.
+
+Pending decision taken at release (ff_hot)
+   In `powerup` at ff_hot the core check released 15 ns into an evaluation whose healthy
+   decision was already on the comparator outputs, and the flag fell 0.9 ns before the
+   release crossed half the core: a hold margin of -0.88 ns. The release now waits for a
+   precharge, when both comparator outputs are high, so only a decision started after it
+   can clear the flag. The margin at ff_hot is +50.8 ns.
+
 Bench scripting
 ---------------
 

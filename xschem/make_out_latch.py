@@ -198,9 +198,21 @@ def build_schematic():
               "half the diode: about 0.1 uA against mready")
     sheet.mos("nfet_01v8_lvt", "Mdefault_ready", stage_x + 600, pair_y + 400, SMALL_N, "ready", "vss", "vss",
               "off-state leakage: ready falls with no bias current")
-    sheet.inverter("hold", stage_x + 1200, pair_y + 100, "hold", "ready", SMALL_N, LOGIC_P,
-                   note_n="min size", note_p="min size")
-    sheet.inverter("hold_b", stage_x + 1200, pair_y + 400, "hold_b", "hold", LOGIC_N, LOGIC_P,
+
+    # release waits for a precharge, so a decision already under way at release is never taken
+    gate_x = stage_x + 1200
+    sheet.text("release only while both outputs are high: hold = not(ready and (hold_b or quiet))", gate_x, check_y - 200, 0.3)
+    sheet.mos("pfet_01v8", "Mquiet_p1", gate_x, pair_y - 300, LOGIC_P, "quiet_stack", "low_p", "vdd", "min size")
+    sheet.mos("pfet_01v8", "Mquiet_p2", gate_x + 300, pair_y - 300, LOGIC_P, "quiet", "low_n", "quiet_stack", "min size")
+    sheet.mos("nfet_01v8", "Mquiet_n1", gate_x, pair_y - 140, SMALL_N, "quiet", "low_p", "vss", "min size")
+    sheet.mos("nfet_01v8", "Mquiet_n2", gate_x + 300, pair_y - 140, SMALL_N, "quiet", "low_n", "vss", "min size")
+    sheet.mos("pfet_01v8", "Mhold_p1", gate_x, pair_y + 60, LOGIC_P, "hold", "ready", "vdd", "min size")
+    sheet.mos("pfet_01v8", "Mhold_p2", gate_x + 300, pair_y + 60, LOGIC_P, "hold_stack", "hold_b", "vdd", "min size")
+    sheet.mos("pfet_01v8", "Mhold_p3", gate_x + 600, pair_y + 60, LOGIC_P, "hold", "quiet", "hold_stack", "min size")
+    sheet.mos("nfet_01v8", "Mhold_n1", gate_x, pair_y + 220, SMALL_N, "hold", "ready", "hold_foot", "min size")
+    sheet.mos("nfet_01v8", "Mhold_n2", gate_x + 300, pair_y + 220, SMALL_N, "hold_foot", "hold_b", "vss", "min size")
+    sheet.mos("nfet_01v8", "Mhold_n3", gate_x + 600, pair_y + 220, SMALL_N, "hold_foot", "quiet", "vss", "min size")
+    sheet.inverter("hold_b", gate_x, pair_y + 480, "hold_b", "hold", LOGIC_N, LOGIC_P,
                    note_n="min size", note_p="min size")
 
     # start-up defaults and wire loads
