@@ -1,5 +1,3 @@
-* tarmon: divider, comparator core and output latch; code[4:0] comes from tarmon_trim
-
 .subckt tarmon vrail vdd vss vref ibias clk code0 code1 code2 code3 code4 flag
 xdivider vrail vdd vss vref code0 code1 code2 code3 code4 tap ref divider
 xcore vdd vss clk tap ref ibias outp outn aux tarmon_core

@@ -1,5 +1,3 @@
-* tarmon_core: comparator with its static tail mirror
-
 .subckt tarmon_core vdd vss clk inp inn ibias outp outn aux
 xcomparator vdd vss clk inp inn tail outp outn comparator
 xmirror vdd vss ibias tail aux tail_mirror

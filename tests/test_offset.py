@@ -1,10 +1,9 @@
-"""Offset extraction against comparators of known offset, simulated in ngspice."""
-
+import os
 import unittest
 
 from tarmon.bisection import BracketError
-from tarmon.ngspice import Ngspice
-from tarmon.offset import SETUP, DecisionReader, find_threshold
+from tarmon.ngspice import Ngspice, SimulationError
+from tarmon.offset import SETUP, DecisionReader, find_threshold, header_lines
 from tarmon.waveform import MeasurementError
 
 CORE = 1.8
@@ -53,6 +52,17 @@ class KnownOffset(unittest.TestCase):
     def test_garbled_flag_fails(self):
         with self.assertRaises(MeasurementError):
             self.extract(known_offset_circuit(+4.0e-3, high=CORE / 2))
+
+
+class MissingInputs(unittest.TestCase):
+    def test_missing_header_fails(self):
+        saved = os.environ.pop("SIGNOFF_HEADER", None)
+        try:
+            with self.assertRaises(SimulationError):
+                header_lines()
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_HEADER"] = saved
 
 
 if __name__ == "__main__":

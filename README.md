@@ -18,20 +18,20 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure comes from `signoff run signoff/tarmon.toml` on the schematics (no block is drawn yet), in the run named in the last column. A post-trim threshold error is at the rail; input-referred figures are at the comparator input.
+Every figure below is from the schematics (no block is drawn yet), simulated in ngspice by `signoff run signoff/tarmon.toml` on 2026-12-25 at commit "Hold release waits for a precharge", which ended in SIGNOFF OPEN. A threshold error is at the rail and after trim unless marked raw; offset and noise are at the comparator input.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function (raw trip and release error at code 16) | ±96 mV | | | | |
-| flag_delay | ≤ 400 ns | | | | |
-| powerup_hold (hold margin) | ≥ 0 ns | | | | |
-| trimmed_error, 8 samples a corner | ±15 mV | | | | |
-| offset_sigma, 30 samples (stretch 2 mV) | ≤ 4 mV | | | | |
-| noise, estimate from `.noise` (stretch 0.3 mV) | ≤ 0.6 mV | | | | |
-| rail_current | ≤ 10 µA | | – | – | |
-| core_current | ≤ 30 µA | | – | – | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function: raw trip and release error at code 16 | ±96 mV | +1.9, +8.1 mV | −0.1, +10.1 mV | +1.9, +10.0 mV |
+| flag_delay | ≤ 400 ns | 243 ns | 243 ns | 220 ns |
+| powerup_hold: margin, healthy and low rail | ≥ 0 ns | 44.7, 5791 ns | 46.5, 4792 ns | 50.8, 6497 ns |
+| trimmed_error: 8 samples, five supply and temperature points each | ±15 mV | −3.0 to +2.1 mV | −3.4 to +2.1 mV | −4.3 to +5.5 mV |
+| offset_sigma: 30 samples (stretch 2 mV) | ≤ 4 mV | 1.20 mV | – | – |
+| noise: estimate from `.noise` (stretch 0.3 mV) | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
+| rail_current | ≤ 10 µA | 8.27 µA | – | – |
+| core_current | ≤ 30 µA | 8.72 µA | – | – |
 
-Rows not met or not built stand in `signoff/pending`, which CI prints.
+The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. The model, the logic's bench and reset test, and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`.
 
 ## Use
 
@@ -39,6 +39,22 @@ Rows not met or not built stand in `signoff/pending`, which CI prints.
     make test     # unit tests, the RTL test and signoff run on every configuration in signoff/
 
 `make design` runs the design benches (mux, residue, release, chatter and the block benches) at tt, ss_cold and ff_hot into `build/design/`.
+
+## Run time
+
+The whole macro costs about 0.5 s of CPU for each 100 ns clock cycle with a 10 ns largest step (monitor at tt). CPU of each bench at tt, measured on this machine:
+
+| Bench | Runs at tt | CPU |
+|---|---|---|
+| monitor | 1 | 2.6 min |
+| falling | 1 | 2.9 min |
+| powerup | 1 | 1.2 min |
+| current | 1 | 0.3 min |
+| noise | 1 | under 0.1 min |
+| offset | 30 samples | 4.0 min |
+| trim | 8 samples | 47.6 min |
+
+The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; `make test` adds about a minute. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
 
 ## Tools
 
