@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+from sheet import Sheet
+
 CODES = 32
 
 # res_high_po at typical, from the kit's scalable model
@@ -58,37 +60,11 @@ step_ohms = [string_total * (fraction(code + 1) - fraction(code)) for code in ra
 step_lengths = [round(length_for(STEP_WIDTH, ohms), 2) for ohms in step_ohms]
 
 
-class Schematic:
-    def __init__(self):
-        self.lines = []
-        self.labels = 0
-
-    def text(self, words, x, y, size=0.25):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def wire(self, x1, y1, x2, y2):
-        self.lines.append(f"N {x1} {y1} {x2} {y2} {{}}")
-
-    def place(self, symbol, x, y, attributes, rotation=0, flip=0):
-        self.lines.append(f"C {{{symbol}}} {x} {y} {rotation} {flip} {{{attributes}}}")
-
-    def label(self, x, y, net, right=True):
-        self.labels += 1
-        self.place("devices/lab_pin.sym", x, y, f"name=l{self.labels} sig_type=std_logic lab={net}", flip=int(right))
+class Schematic(Sheet):
+    text_size = 0.25
 
     def mos(self, model, name, x, y, size, drain, gate, source, body, copies=1):
-        width, length = size["W"], size["L"]
-        symbol = f"sky130_fd_pr/{model}.sym"
-        self.place(symbol, x, y, "\n".join([
-            f"name={name}", f"L={length}", f"W={width}", "nf=1", f"mult={copies}",
-            "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"", "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
-            "as=\"'int((nf+2)/2) * W/nf * 0.29'\"", "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
-            "nrd=\"'0.29 / W'\"", "nrs=\"'0.29 / W'\"", "sa=0 sb=0 sd=0",
-            f"model={model}", "spiceprefix=X"]))
-        top, bottom = (drain, source) if model.startswith("nfet") else (source, drain)
-        self.label(x - 20, y, gate, right=False)
-        self.label(x + 20, y - 30, top)
-        self.label(x + 20, y + 30, bottom)
+        self.transistor(model, name, x, y, size, drain, gate, source, copies)
         self.wire(x + 20, y, x + 60, y)
         self.label(x + 60, y, body)
 

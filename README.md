@@ -18,7 +18,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet), simulated in ngspice by `signoff run signoff/tarmon.toml` on 2026-12-25 at commit "Hold release waits for a precharge", which ended in SIGNOFF OPEN. A threshold error is at the rail and after trim unless marked raw; offset and noise are at the comparator input.
+Every figure below is from the schematics (no block is drawn yet), simulated in ngspice by `signoff run signoff/tarmon.toml` in the CI run of `.ci/run` on a clean clone whose output is kept in `doc/ci_output.txt`; that run ended in SIGNOFF OPEN. A threshold error is at the rail and after trim unless marked raw; offset and noise are at the comparator input.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The whole macro costs about 0.5 s of CPU for each 100 ns clock cycle with a 10 n
 | offset | 30 samples | 4.0 min |
 | trim | 8 samples | 47.6 min |
 
-The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; `make test` adds about a minute. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
+The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; the whole of `.ci/run` on a clean clone took 18.6 minutes. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
 
 ## Tools
 
