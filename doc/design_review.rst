@@ -126,7 +126,8 @@ apply; the core check's behaviour with no bias current is in R1.
        1.4 mV sigma.
      - The one-level mux of R2.
      - ``residue`` over all 32 codes with 8 mismatch samples.
-     - Not run yet. Step sigma from ``divider_op`` with 8 samples at tt is 0.03 mV.
+     - Not run yet. Step sigma from ``divider_op`` with 8 samples at tt is 0.03 mV, in a
+       run made before the dummy gates on the reference node were added.
    * - R11
      - moderate
      - The logic in ``d_cosim`` draws nothing from the core, so the current row missed its

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building TARMON, with its cause and its fix. Figures are from
-schematic simulations in ngspice unless a line says otherwise.
+Each failure met while building TARMON, with its cause and its fix. Every figure is from a
+schematic simulation in ngspice, run with ``signoff sim signoff/tarmon.toml BENCH`` for
+the bench named in the note, or from a scratch deck where the note says so.
 
 Divider
 -------
@@ -11,22 +12,25 @@ Threshold drift at 125 C from mux leakage
    With a 2 um mux nfet, the junction leakage of the 32 string nodes (about 25 pA each)
    loaded the string and moved the threshold by +0.44 mV at the rail at 125 C. The nfet
    was cut to 0.42 um and the off-gate load was repeated on the twin node with dummy
-   gates, after which the drift over temperature was 0.05 mV or less (`divider_op`).
+   gates, after which the drift over temperature was 0.05 mV or less (``divider_op`` at
+   the three corners).
 
 Decoder leakage at ff, 125 C
    With L = 0.15 um logic the decoder drew 2.9 uA from the core at ff_hot, from about
-   140 devices that are off. At L = 0.35 um it draws 3.5 nA.
+   140 devices that are off. At L = 0.35 um it draws 3.5 nA (``divider_op``, ff_hot).
 
 Clock kick not common-mode
    The reference node lacked the junction, overlap and n-well load of the 31 off mux
    gates on the tap, so the two inputs saw different kicks and left -2.15 mV of tap less
    reference at the decision instant. Dummy off gates, an equal n-well and an equal wire
-   load on `ref` brought it to +0.71 mV with a stand-in kick.
+   load on ```ref``` brought it to +0.71 mV, in a scratch deck whose stand-in pair had its
+   source and drain pulsed at 10 MHz. With the real comparator, ``residue`` gives -1.7 mV
+   at code 16 at tt, which trim removes; its drift is in the design review.
 
 Mux resistance read as noise
    Reading the path resistance from an operating point with a 1 nA test current gave a
    drop of a few microvolts, close to ngspice's vntol, and figures that did not vary
-   smoothly with code. The `mux` bench takes a `.tf` transfer resistance instead.
+   smoothly with code. The ``mux`` bench takes a ``.tf`` transfer resistance instead.
 
 Comparator and tail mirror
 --------------------------
@@ -34,24 +38,26 @@ Comparator and tail mirror
 Latch offset
    With minimum-size M3 to M6 the latch added up to 3 mV of input-referred offset in one
    sample, because their threshold mismatch of 12 to 21 mV is divided only by the
-   preamplifier gain. At 2/0.5 um they add about 0.35 mV sigma and the decision delay
-   stays near 1 ns.
+   preamplifier gain (scratch 8-sample run at tt). At 2/0.5 um they add about 0.35 mV
+   sigma in the same kind of run, and the decision delay stays near 1 ns
+   (``comparator_step``).
 
 Noise bandwidth
    With only about 10 fF on P and Q the preamplifier's noise bandwidth was 85 MHz and
-   the input-referred estimate 0.28 mV at tt. An 8 fF MIM capacitor from P to Q brought
-   it to 0.19 mV with the settling constant still under 10 ns.
+   the input-referred estimate 0.28 mV at tt (``noise``). An 8 fF MIM capacitor from P
+   to Q brought it to 0.19 mV with the settling constant still under 10 ns
+   (``comparator_step``).
 
 Kick on the mirror's bottom gates
    When the tail node falls to ground in evaluation, the four tail devices enter triode
    and pull charge from their common gate, a 25 mV kick that swung the aux current from
    0.6 to 1.8 uA. A 1 pF MIM capacitor on that gate reduced the ripple to about 15 %
-   peak to peak.
+   peak to peak (``mirror_sweep``).
 
 Gain lost to the bias source's shunt
    The bench's 10 Mohm across the bias source takes 7.5 % of the 1 uA, so the static
    tail is 3.7 uA and the gain at tt fell to 9.0. R1 and R2 were raised from 200 to
-   220 kohm, which restored 9.76.
+   220 kohm, which restored 9.76 (``comparator_step``, tt).
 
 Output latch
 ------------
@@ -59,26 +65,27 @@ Output latch
 Core check released with no bias current
    The second-stage pull-up was a pfet_01v8 at L = 0.15 um, whose off leakage of about
    10 pA outran the pull-downs, so the check released at 1.72 V with no bias. At
-   L = 0.35 um, with lvt leakage defaults on the first-stage output and on `ready`, the
-   check holds with no bias at every corner (`release`).
+   L = 0.35 um, with lvt leakage defaults on the first-stage output and on ``ready``, the
+   check holds with no bias at every corner (``release``).
 
 Engage too early at ss_cold
    The second-stage pull-up at 1/0.5 um was too weak at about 1 V of gate drive, and the
    hysteresis shrank to 35 mV. At 2/0.35 um with the sink cut to an eighth of the
-   reference-side current it is 48 to 52 mV.
+   reference-side current it is 48 to 52 mV (``release`` at the three corners).
 
 Flag late on the cold power-up ramp
    Below about 0.6 V of core at -40 C nothing conducts more than the ramp couples in, so
-   `ready` rode up with the core and the flag passed half the core only at 0.77 V. Three
+   ``ready`` rode up with the core and the flag passed half the core only at 0.77 V. Three
    14 fF MIM capacitors tie the hold nodes to their hold levels and an lvt pull-up on the
-   flag driver brings the flag above half the core from 0.55 V.
+   flag driver brings the flag above half the core from 0.55 V (``release``, ss_cold).
 
 Pending decision taken at release (ff_hot)
    In `powerup` at ff_hot the core check released 15 ns into an evaluation whose healthy
    decision was already on the comparator outputs, and the flag fell 0.9 ns before the
-   release crossed half the core: a hold margin of -0.88 ns. The release now waits for a
-   precharge, when both comparator outputs are high, so only a decision started after it
-   can clear the flag. The margin at ff_hot is +50.8 ns.
+   release crossed half the core: a hold margin of -0.88 ns (``signoff run``). The release
+   now waits for a precharge, when both comparator outputs are high, so only a decision
+   started after it can clear the flag. The margin at ff_hot is +50.8 ns in the CI run
+   kept in ``ci_output.txt``.
 
 Bench scripting
 ---------------
@@ -91,7 +98,7 @@ ngspice control blocks
    letter-first names, numeric loop cases and explicit plot names.
 
 Icarus runs once in a process
-   In `d_cosim`, Icarus refuses a second analysis in the same process ("This VVP
+   In ``d_cosim``, Icarus refuses a second analysis in the same process ("This VVP
    simulation has already run and can not be reused"), even in a newly loaded circuit,
    and its outputs stay at zero. The trim bench therefore loads the search circuit and
    the bisection circuit one after the other into one ngspice, from the same seed, and

@@ -153,7 +153,7 @@ def build():
     sheet.text("select nor and inverter, sized as the buffers", 1500, -60)
     sheet.text(f"mux gates {MUX_N['W']}/{MUX_N['L']} n and {MUX_P['W']}/{MUX_P['L']} p lvt: "
                "under 5k at 0.95 to 1.05 V, ss, 1.62 V, -40 C", 2060, -100)
-    sheet.text("p well on tap so the lvt pmos has no body effect", 2060, -60)
+    sheet.text("n-well on tap so the lvt pmos has no body effect", 2060, -60)
     for code in range(CODES):
         y = 60 + (CODES - 1 - code) * ROW
         low, high = f"low{code % 4}_b", f"high{code // 4}_b"
