@@ -80,7 +80,7 @@ Flag late on the cold power-up ramp
    flag driver brings the flag above half the core from 0.55 V (``release``, ss_cold).
 
 Pending decision taken at release (ff_hot)
-   In `powerup` at ff_hot the core check released 15 ns into an evaluation whose healthy
+   In ``powerup`` at ff_hot the core check released 15 ns into an evaluation whose healthy
    decision was already on the comparator outputs, and the flag fell 0.9 ns before the
    release crossed half the core: a hold margin of -0.88 ns (``signoff run``). The release
    now waits for a precharge, when both comparator outputs are high, so only a decision
@@ -93,8 +93,8 @@ Bench scripting
 ngspice control blocks
    Several figures vanished or runs were voided by the control language: a vector named
    like a circuit node reads the node, a name with a digit after an underscore does not
-   print, a string compared with `if` raises a warning that voids the run, and a vector
-   made with `let` in one plot is lost when the next analysis starts. Benches use
+   print, a string compared with ``if`` raises a warning that voids the run, and a vector
+   made with ``let`` in one plot is lost when the next analysis starts. Benches use
    letter-first names, numeric loop cases and explicit plot names.
 
 Icarus runs once in a process

@@ -54,7 +54,7 @@ The whole macro costs about 0.5 s of CPU for each 100 ns clock cycle with a 10 n
 | offset | 30 samples | 4.0 min |
 | trim | 8 samples | 47.6 min |
 
-The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; the whole of `.ci/run` on a clean clone took 17 minutes. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
+The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; the whole of `.ci/run` on a clean clone took 15 to 19 minutes in three runs. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
 
 ## Tools
 
