@@ -9,11 +9,14 @@ KIT_VERILOG = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
 CELLS = divider comparator tail_mirror out_latch
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+DRAWN = comparator tail_mirror
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter
 
-.PHONY: all netlists generated monitor test unit rtl-test signoff design clean
+.PHONY: all netlists layout generated monitor test unit rtl-test signoff design clean
 
 all: netlists monitor
 
@@ -24,6 +27,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; exit 1; }; done
+
 generated:
 	@mkdir -p build/gen
 	$(PYTHON) xschem/make_divider.py build/gen
@@ -32,7 +42,7 @@ generated:
 monitor: netlists
 	signoff sim signoff/tarmon.toml monitor --corner tt
 
-test: netlists unit rtl-test signoff
+test: netlists layout unit rtl-test signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -44,7 +54,7 @@ rtl-test:
 	vvp -n build/rtl/tarmon_trim_tb.vvp | tee build/rtl/tarmon_trim_tb.log
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_tb.log
 
-signoff: netlists generated
+signoff: netlists layout generated
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 design: $(DESIGN_BENCHES:%=build/design/%.txt)

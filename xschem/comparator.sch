@@ -11,7 +11,6 @@ clk high: m7 on, switches off, the latch regenerates from the preamplified p - q
 T {resistive loads} 120 -590 0 0 0.3 0.3 {}
 T {latch and input pair} 460 -590 0 0 0.3 0.3 {}
 T {reset} 1180 -590 0 0 0.3 0.3 {}
-T {wire loads} 1180 -340 0 0 0.3 0.3 {}
 T {clock buffer} 100 -40 0 0 0.3 0.3 {}
 N 200 -430 220 -430 {lab=rp}
 N 220 -430 220 -410 {lab=rp}
@@ -205,9 +204,13 @@ T {m3, m4: 2/0.5, weak
 diodes in precharge} 870 -320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 -320 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -260 1 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {c1: 8 ff across p, q sets
-the noise bandwidth} 530 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -260 1 0 {name=C1A model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -300 1 0 {name=C1B model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 590 -300 0 0 {name=l60 lab=q}
+C {devices/lab_pin.sym} 650 -300 0 1 {name=l61 lab=p}
+T {c1a, c1b: 8 ff across p, q sets the noise
+bandwidth, split anti-parallel so that each
+node carries one bottom plate} 530 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 -260 0 0 {name=l23 lab=p}
 C {devices/lab_pin.sym} 800 -260 0 1 {name=l24 lab=q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -200 0 0 {name=M1
@@ -322,25 +325,6 @@ T {s3, s4: minimum pull-ups, the
 equalizer s5 does the reset} 1180 -400 0 0 0.2 0.2 {}
 T {s5: minimum, clears
 the last decision} 1600 -400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -250 0 0 {name=Cw_p m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -280 0 0 {name=l45 lab=p}
-C {devices/lab_pin.sym} 1200 -220 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 1310 -250 0 0 {name=Cw_q m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1310 -280 0 0 {name=l47 lab=q}
-C {devices/lab_pin.sym} 1310 -220 0 0 {name=l48 lab=vss}
-C {devices/capa.sym} 1420 -250 0 0 {name=Cw_outp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1420 -280 0 0 {name=l49 lab=outp}
-C {devices/lab_pin.sym} 1420 -220 0 0 {name=l50 lab=vss}
-C {devices/capa.sym} 1530 -250 0 0 {name=Cw_outn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1530 -280 0 0 {name=l51 lab=outn}
-C {devices/lab_pin.sym} 1530 -220 0 0 {name=l52 lab=vss}
-C {devices/capa.sym} 1640 -250 0 0 {name=Cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1640 -280 0 0 {name=l53 lab=tail}
-C {devices/lab_pin.sym} 1640 -220 0 0 {name=l54 lab=vss}
-C {devices/capa.sym} 1750 -250 0 0 {name=Cw_clkd m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1750 -280 0 0 {name=l55 lab=clkd}
-C {devices/lab_pin.sym} 1750 -220 0 0 {name=l56 lab=vss}
-T {wire load estimate} 1180 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 40 0 0 {name=M8
 W=0.84
 L=0.15

@@ -293,10 +293,3 @@ C {devices/lab_pin.sym} 1520 -270 0 0 {name=l42 lab=vss}
 T {c2: 1 pf holds bg against the
 bottom devices' kick, aux ripple
 near 10 %} 1340 -180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1660 -300 0 0 {name=Cw_bg m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1660 -330 0 0 {name=l43 lab=bg}
-C {devices/lab_pin.sym} 1660 -270 0 0 {name=l44 lab=vss}
-C {devices/capa.sym} 1760 -300 0 0 {name=Cw_aux m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1760 -330 0 0 {name=l45 lab=aux}
-C {devices/lab_pin.sym} 1760 -270 0 0 {name=l46 lab=vss}
-T {wire load estimate} 1640 -240 0 0 0.2 0.2 {}
