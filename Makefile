@@ -11,16 +11,22 @@ CELLS = divider comparator tail_mirror out_latch
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = comparator tail_mirror
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+SCHEMATIC_COPIES = $(DRAWN:%=build/xschem/%_schematic.spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter
 
-.PHONY: all netlists layout generated monitor test unit rtl-test signoff design clean
+.PHONY: all netlists layout generated monitor test unit rtl-test signoff design crossings residue-mismatch offset-corners clean
 
 all: netlists monitor
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SCHEMATIC_COPIES)
+
+# the drawn leaves under another name, for the noise row that stays on the schematic
+build/xschem/%_schematic.spice: build/xschem/%.spice
+	sed -e 's/^\.subckt $* /.subckt $*_schematic /' $< > $@
+	@grep -q '^\.subckt $*_schematic ' $@ || { echo "no .subckt $*_schematic in $@"; rm -f $@; exit 1; }
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
@@ -65,6 +71,33 @@ build/design/%.txt: netlists
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/tarmon.toml $* --corner $$corner 2>&1 | tee -a $@.tmp || exit 1; \
 	done; mv $@.tmp $@
+
+# block benches at the crossings of process, supply, temperature and passives
+CROSSINGS = ff_low_hot,ss_cold_rc_low,ff_hot_rc_high,sf_cold,fs_cold
+CROSSING_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+
+build/crossings/%.txt: netlists layout
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $* --corner $(CROSSINGS) --out build/crossings/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# level spacing of all 32 codes over 8 mismatch samples
+residue-mismatch: build/mismatch/residue_codes.txt
+
+build/mismatch/residue_codes.txt: netlists layout
+	@mkdir -p build/mismatch
+	signoff sim signoff/tarmon.toml residue_codes --corner tt,ss_cold --samples 8 -j 4 --out build/mismatch/residue_codes > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# offset over 30 samples at the three corners, for comparison with the extracted core
+offset-corners: build/mismatch/offset.txt
+
+build/mismatch/offset.txt: netlists layout
+	@mkdir -p build/mismatch
+	signoff sim signoff/tarmon.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch/offset > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 TARMON comparator_step: decision delay and sign at small and large overdrive, static preamp gain, core current
 .param vid=1m clock_high={vdd}
 
-* core supply, and a separate one for the stand-in loads so that the comparator current is seen alone
+* core supply, and a separate one for the latch
 vsupply supply 0 dc {vdd}
 rsupply supply core 1
 vload_supply load_supply 0 dc {vdd}
@@ -25,15 +25,12 @@ cbias ibias 0 1p
 xcomp core 0 clk inp inn tail outp outn comparator
 xmirror core 0 ibias tail aux tail_mirror
 
-* stand-in for the core check tail on aux, an nmos follower from the 1.0 V level
-vfollower follower_gate 0 dc 1.0
-xaux_load load follower_gate aux 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* stand-ins for the out_latch detectors, skewed inverters of about 5 fF
-xdetp_p detp outp load load sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetp_n detp outp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdetn_p detn outn load load sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetn_n detn outn 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the out_latch as load, on its own supply so that the comparator current is seen alone
+vreference reference_source 0 dc 1.0
+rreference reference_source vref 10k
+creference vref 0 2p
+xlatch load 0 outp outn vref aux flag out_latch
+cflag flag 0 20f
 
 .control
 let level = @vsupply[dc]
