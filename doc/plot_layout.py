@@ -11,11 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 CELLS = ["comparator", "tail_mirror"]
 GAP_UM = 6.0
-WIDTH_PX = 1600
+WIDTH_PX = 900
 
 # drawing layers shown; implants, markers and text are left out
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
-         (89, 44), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (75, 20)}
+         (89, 44), (66, 44), (67, 44), (68, 44), (69, 44), (75, 20)}
 
 
 def main(target):
