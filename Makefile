@@ -15,9 +15,9 @@ SCHEMATIC_COPIES = $(DRAWN:%=build/xschem/%_schematic.spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
-DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter
+DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists layout generated monitor test unit rtl-test signoff design crossings residue-mismatch offset-corners clean
+.PHONY: all netlists layout plot generated monitor test unit rtl-test signoff design crossings residue-mismatch offset-corners clean
 
 all: netlists monitor
 
@@ -39,6 +39,12 @@ $(LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; exit 1; }; done
+
+# layout plot for the docs
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+plot: layout
+	$(PYTHON_KLAYOUT) doc/plot_layout.py doc/core_layout.png
 
 generated:
 	@mkdir -p build/gen

@@ -50,3 +50,46 @@ def verdict(decisions):
     if not decisions:
         raise MeasurementError("no decision was read")
     return any(decisions)
+
+
+def search(asserted, centre, near, far, resolution, max_steps=40):
+    """Bisect from a bracket of centre +- near, widened by doubling while a bracket check fails.
+
+    A failed check at one end makes that end the new opposite end, since its
+    verdict is known; no bracket wider than centre +- far is tried. Each level
+    is read once.
+    """
+    if not (0 < near <= far) or resolution <= 0:
+        raise ValueError("search needs 0 < near <= far and a positive resolution")
+    verdicts = {}
+
+    def read(level):
+        if level not in verdicts:
+            if len(verdicts) >= max_steps:
+                raise MeasurementError(f"no convergence in {max_steps} steps")
+            verdicts[level] = bool(asserted(level))
+        return verdicts[level]
+
+    # low end
+    width = near
+    low, high = centre - width, None
+    while not read(low):
+        if width >= far:
+            raise BracketError(f"not asserted at the low end {low:.6g}")
+        high = low
+        width = min(2 * width, far)
+        low = centre - width
+
+    # high end
+    if high is None:
+        width = near
+        high = centre + width
+        while read(high):
+            if width >= far:
+                raise BracketError(f"asserted at the high end {high:.6g}")
+            low = high
+            width = min(2 * width, far)
+            high = centre + width
+
+    level, _ = bisect(read, low, high, resolution, max_steps=max_steps)
+    return level, len(verdicts)

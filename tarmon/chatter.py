@@ -4,12 +4,14 @@ import os
 import sys
 
 from tarmon import design
+from tarmon.bisection import search
 from tarmon.ngspice import Ngspice, SimulationError
-from tarmon.offset import SETUP, DecisionReader, find_threshold, header_lines
-from tarmon.trim import analog_lines, fixed_code_lines
+from tarmon.offset import SETUP, header_lines
+from tarmon.trim import NEAR, analog_lines, carried_reader, fixed_code_lines
 from tarmon.waveform import MeasurementError, crossings
 
 OFFSETS_MV = [10, 3, 1, -1, -3, -10]
+FAR_MV = 3
 CYCLES = 50
 SETTLE_CYCLES = 5
 
@@ -28,10 +30,12 @@ def main():
             def apply(level):
                 ng.command(f"alter vrail dc={level:.6f}")
 
-            read = DecisionReader(ng, "v(flag)", "v(core)", decisions=[3, 4], step=10e-9)
-            trip, _ = find_threshold(apply, read, nominal - 0.1, nominal + 0.1, 0.1e-3)
+            read = carried_reader(ng, apply)
+            trip, _ = search(read.asserted, nominal, NEAR, 0.1, 0.1e-3)
+            read.close()
             print(f"trip_v = {trip:.6f}")
             total = 0
+            far = 0
             for offset in OFFSETS_MV:
                 apply(trip + 1e-3 * offset)
                 period = design.CLOCK_PERIOD_S
@@ -44,6 +48,8 @@ def main():
                 print(f"edges_{name} = {edges}")
                 print(f"wrong_{name} = {int(wrong)}")
                 total += edges + int(wrong)
+                if abs(offset) >= FAR_MV:
+                    far += edges + int(wrong)
         except SimulationError as error:
             print(f"chatter: simulation failed: {error}", file=sys.stderr)
             return 1
@@ -51,6 +57,7 @@ def main():
             print(f"chatter: not measured: {error}")
             return 0
     print(f"chatter_events = {total}")
+    print(f"far_events = {far}")
     return 0
 
 

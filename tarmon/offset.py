@@ -1,5 +1,6 @@
 """Input-referred offset of the comparator core by input bisection."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -34,6 +35,89 @@ class DecisionReader:
         time, data = self.ng.tran(self.step, self.stop, [self.flag, self.supply] + self.extra)
         self.last = data
         return [logic_level(at(time, data[self.flag], t), at(time, data[self.supply], t)) for t in self.samples]
+
+
+class CarriedReader:
+    """Carries one transient through a search, so that the part keeps running between levels.
+
+    Each level is applied in the precharge phase, held for as many cycles as a
+    step of its size needs to settle, and then read for a few decisions.
+    """
+
+    def __init__(self, ng, flag, supply, apply, ratio, tolerance, first, least=1, reads=2, step=10e-9, extra=(),
+                 cycles=2000):
+        self.ng = ng
+        self.flag = flag
+        self.supply = supply
+        self.set_level = apply
+        self.ratio = ratio
+        self.tolerance = tolerance
+        self.first = first
+        self.least = least
+        self.reads = reads
+        self.step = step
+        self.extra = list(extra)
+        self.cycles = cycles
+        self.level = None
+        self.pending = None
+        self.decision = None
+        self.last = None
+        self.history = []
+
+    def settle(self, change):
+        """Decisions to wait after a step, from a step response that shrinks by ratio a cycle."""
+        change = abs(change)
+        if change <= self.tolerance:
+            return self.least
+        return max(self.least, 1 + math.ceil(math.log(change / self.tolerance) / math.log(1 / self.ratio)))
+
+    def apply(self, level):
+        self.set_level(level)
+        self.pending = level
+
+    def _pause(self, decision):
+        return design.CLOCK_PERIOD_S * (decision + 1) + 5e-9
+
+    def __call__(self):
+        if self.pending is None:
+            raise MeasurementError("no level was applied before the read")
+        period = design.CLOCK_PERIOD_S
+        if self.decision is None:
+            decisions = list(range(self.first, self.first + self.reads))
+        else:
+            start = self.decision + self.settle(self.pending - self.level)
+            decisions = list(range(start, start + self.reads))
+        if decisions[-1] >= self.cycles:
+            raise MeasurementError(f"the search needs more than {self.cycles} cycles")
+
+        # stop just after the clock falls; the latch holds the last decision through precharge
+        self.ng.command("delete all")
+        self.ng.command(f"stop when time = {self._pause(decisions[-1]):.12g}")
+        if self.decision is None:
+            self.ng.command(f"tran {self.step:.6g} {period * (self.cycles + 1):.6g}")
+        else:
+            self.ng.command("resume")
+        time = self.ng.vector("time")
+        if abs(time[-1] - self._pause(decisions[-1])) > 1e-12:
+            raise SimulationError(f"transient paused at {time[-1]:.6g} s, not at {self._pause(decisions[-1]):.6g} s")
+
+        data = {name: self.ng.vector(name) for name in [self.flag, self.supply] + self.extra}
+        self.last = data
+        samples = [period * (k + 1) - 5e-9 for k in decisions]
+        verdicts = [logic_level(at(time, data[self.flag], t), at(time, data[self.supply], t)) for t in samples]
+        self.history.append((self.pending, decisions, verdicts))
+        self.level = self.pending
+        self.decision = decisions[-1]
+        self.pending = None
+        return verdicts
+
+    def asserted(self, level):
+        self.apply(level)
+        return verdict(self())
+
+    def close(self):
+        self.ng.command("delete all")
+        self.ng.command("destroy all")
 
 
 def find_threshold(apply, read, low, high, resolution):

@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 from tarmon import design
-from tarmon.bisection import BracketError
+from tarmon.bisection import search
 from tarmon.ngspice import Ngspice, SimulationError
-from tarmon.offset import SETUP, DecisionReader, find_threshold, header_lines
+from tarmon.offset import SETUP, CarriedReader, header_lines
 from tarmon.waveform import MeasurementError, logic_level
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,8 +24,12 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 POINTS = [(1.8, 27), (1.62, -40), (1.62, 125), (1.98, -40), (1.98, 125)]
 SEARCH_STOP = 12.6e-6
-RESOLUTION = 0.2e-3
-NEAR = 0.010
+RESOLUTION = 0.1e-3
+NEAR = 3e-3
+FAR = 0.15
+FIRST_DECISION = 10
+SETTLE_RATIO = 0.55
+SETTLE_TOLERANCE = 0.02e-3
 WITNESS = "i(vwitness)"
 
 
@@ -106,6 +110,11 @@ def fixed_code_lines(code, vdd):
     return lines
 
 
+def carried_reader(ng, apply, extra=()):
+    return CarriedReader(ng, "v(flag)", "v(core)", apply, ratio=SETTLE_RATIO, tolerance=SETTLE_TOLERANCE,
+                         first=FIRST_DECISION, step=10e-9, extra=extra)
+
+
 def read_code(ng, names, supply):
     bits = [logic_level(ng.vector(name)[-1], supply) for name in names]
     return sum(1 << bit for bit, high in enumerate(bits) if high)
@@ -150,15 +159,12 @@ def run(folder, log):
             ng.command(f"alter vrail dc={level:.6f}")
 
         pins = [f"v(code{b})" for b in range(5)]
-        read = DecisionReader(ng, "v(flag)", "v(core)", decisions=[3, 4], step=10e-9, extra=pins)
-
+        read = carried_reader(ng, apply, extra=pins)
         centre = previous if previous is not None else design.TARGET_V
-        try:
-            level, steps = find_threshold(apply, read, centre - NEAR, centre + NEAR, RESOLUTION)
-        except BracketError:
-            level, steps = find_threshold(apply, read, design.TARGET_V - 0.15, design.TARGET_V + 0.15, RESOLUTION)
+        level, steps = search(read.asserted, centre, NEAR, FAR, RESOLUTION)
         previous = level
         mux_code = sum(1 << b for b, name in enumerate(pins) if logic_level(read.last[name][-1], vdd))
+        read.close()
         results.append((vdd, temp, level, mux_code, steps))
         print(f"point {vdd:.2f} V {temp} C: threshold {level:.5f} V, code at the mux {mux_code}, {steps} steps")
     return code, results

@@ -1,9 +1,9 @@
 import os
 import unittest
 
-from tarmon.bisection import BracketError
+from tarmon.bisection import BracketError, search
 from tarmon.ngspice import Ngspice, SimulationError
-from tarmon.offset import SETUP, DecisionReader, find_threshold, header_lines
+from tarmon.offset import SETUP, CarriedReader, DecisionReader, find_threshold, header_lines
 from tarmon.waveform import MeasurementError
 
 CORE = 1.8
@@ -52,6 +52,126 @@ class KnownOffset(unittest.TestCase):
     def test_garbled_flag_fails(self):
         with self.assertRaises(MeasurementError):
             self.extract(known_offset_circuit(+4.0e-3, high=CORE / 2))
+
+
+def lagging_circuit(threshold, high=CORE):
+    # the input reaches the decision through 145 ns, as the tap follows the rail
+    return [
+        f"* comparator behind a lag, threshold {threshold} V",
+        f"vcore core 0 dc {CORE}",
+        "vin in 0 dc 1.0",
+        "rin in lagged 145k",
+        "cin lagged 0 1p",
+        f"bflag raw 0 v=(v(lagged) < {threshold}) ? {high} : 0",
+        "rflag raw flag 1k",
+        "cflag flag 0 20f",
+    ]
+
+
+def timed_circuit():
+    # the flag is high around decision 11 alone, sampled at 1195 ns
+    return [
+        "* flag high for one cycle",
+        f"vcore core 0 dc {CORE}",
+        "vin in 0 dc 1.0",
+        "rin in 0 1k",
+        f"vflag flag 0 pwl(0 0 1150n 0 1151n {CORE} 1250n {CORE} 1251n 0)",
+    ]
+
+
+class Carried(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.ng = Ngspice()
+        for line in SETUP:
+            cls.ng.command(line)
+
+    def reader(self, ratio=0.5, first=3, least=1, cycles=2000):
+        def apply(level):
+            self.ng.command(f"alter vin dc={level:.9f}")
+
+        return CarriedReader(self.ng, "v(flag)", "v(core)", apply, ratio=ratio, tolerance=1e-5,
+                             first=first, least=least, step=2e-9, cycles=cycles)
+
+    def extract(self, circuit, ratio=0.5, near=3e-3, far=0.03):
+        self.ng.circuit(circuit)
+        reader = self.reader(ratio)
+        try:
+            return search(reader.asserted, 1.0, near, far, 2e-5)[0]
+        finally:
+            reader.close()
+
+    def test_settle_cycles(self):
+        reader = self.reader()
+        self.assertEqual(reader.settle(1e-3), 8)
+        self.assertEqual(reader.settle(-1e-3), 8)
+        self.assertEqual(reader.settle(4e-5), 3)
+        self.assertEqual(reader.settle(1e-5), 1)
+        self.assertEqual(reader.settle(0.0), 1)
+        self.assertEqual(self.reader(ratio=0.25).settle(1e-3), 5)
+        self.assertEqual(self.reader(least=4).settle(1e-5), 4)
+        self.assertEqual(self.reader(least=4).settle(1e-3), 8)
+
+    def test_decisions_read_on_time(self):
+        self.ng.circuit(timed_circuit())
+        reader = self.reader(first=10)
+        try:
+            reader.apply(1.0)
+            self.assertEqual(reader(), [False, True])
+            self.assertEqual(reader.history[-1][1], [10, 11])
+            reader.apply(1.0)
+            self.assertEqual(reader(), [False, False])
+            self.assertEqual(reader.history[-1][1], [12, 13])
+            time = self.ng.vector("time")
+            self.assertAlmostEqual(time[-1], 1405e-9, delta=1e-12)
+        finally:
+            reader.close()
+
+    def test_threshold_above(self):
+        self.assertAlmostEqual(self.extract(lagging_circuit(1.0011)), 1.0011, delta=2e-5)
+
+    def test_threshold_below_after_widening(self):
+        self.assertAlmostEqual(self.extract(lagging_circuit(0.9952)), 0.9952, delta=2e-5)
+
+    @unittest.expectedFailure
+    def test_short_settling_is_seen(self):
+        # listed miss: a whole search with too few cycles after each step lands only 31 uV off here,
+        # because its last steps are small, so the single step below is the case that sees it
+        level = self.extract(lagging_circuit(1.0011), ratio=0.01)
+        self.assertGreater(abs(level - 1.0011), 5e-5)
+
+    def test_step_across_reads_the_far_side_once_settled(self):
+        for ratio, far_side in ((0.5, True), (0.01, False)):
+            self.ng.circuit(lagging_circuit(1.0011))
+            reader = self.reader(ratio)
+            try:
+                self.assertTrue(reader.asserted(0.99))
+                self.assertEqual(not reader.asserted(1.0015), far_side)
+            finally:
+                reader.close()
+
+    def test_threshold_beyond_far_fails(self):
+        with self.assertRaises(BracketError):
+            self.extract(lagging_circuit(1.05))
+
+    def test_garbled_flag_fails(self):
+        with self.assertRaises(MeasurementError):
+            self.extract(lagging_circuit(1.0011, high=CORE / 2))
+
+    def test_read_before_apply_fails(self):
+        self.ng.circuit(lagging_circuit(1.0011))
+        reader = self.reader()
+        with self.assertRaises(MeasurementError):
+            reader()
+
+    def test_cycle_limit_fails(self):
+        self.ng.circuit(lagging_circuit(1.0011))
+        reader = self.reader(cycles=30)
+        try:
+            with self.assertRaises(MeasurementError):
+                search(reader.asserted, 1.0, 3e-3, 0.03, 2e-5)
+        finally:
+            reader.close()
 
 
 class MissingInputs(unittest.TestCase):
