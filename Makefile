@@ -97,12 +97,12 @@ build/mismatch/residue_codes.txt: netlists layout
 	signoff sim signoff/tarmon.toml residue_codes --corner tt,ss_cold --samples 8 -j 4 --out build/mismatch/residue_codes > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
-# offset over 30 samples at the three corners, for comparison with the extracted core
-offset-corners: build/mismatch/offset.txt
+# offset of the schematic core over 30 samples at the three corners, for comparison with the extracted core
+offset-corners: build/mismatch/offset_schematic.txt
 
-build/mismatch/offset.txt: netlists layout
+build/mismatch/offset_schematic.txt: netlists
 	@mkdir -p build/mismatch
-	signoff sim signoff/tarmon.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch/offset > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	signoff sim signoff/tarmon.toml offset --schematic --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch/offset_schematic > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 clean:

@@ -7,11 +7,13 @@ the plan was changed for every one, and the table keeps the case, its severity, 
 and the test or run that covers it, with the result where it has run. A second review of
 the plan added S1 and S2.
 
-All results are schematic simulations in ngspice. The design benches run with
-``make design`` (``build/design/BENCH.txt``); the rows run in ``signoff run
-signoff/tarmon.toml``. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low). Input-referred
-figures are at the comparator input, threshold figures at the rail.
+Results in the first table are schematic simulations in ngspice unless a row says
+otherwise. The design benches run with ``make design`` (``build/design/BENCH.txt``); the
+rows run in ``signoff run signoff/tarmon.toml``. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, low).
+Input-referred figures are at the comparator input, threshold figures at the rail. Since
+the core was drawn, every row of the macro except noise simulates Magic's extraction of
+the comparator and the tail mirror, with the divider and the out_latch as schematics.
 
 The design has no feedback amplifier, and no block is self-biased: the tail mirror takes
 its current from the ``ibias`` pin, and the core check is an open-loop comparator with
@@ -39,7 +41,8 @@ apply; the core check's behaviour with no bias current is in R1.
        every corner.
      - Release 1.458, 1.460, 1.459 V and engage 1.406, 1.411, 1.408 V at tt, ss_cold,
        ff_hot (hysteresis 52, 48, 51 mV). With no bias the check holds. Rows met, see
-       the README. Crossings not run yet.
+       the README. At the crossings the release lies at 1.459 to 1.488 V; at sf_cold the
+       hysteresis shrinks to 15 mV (see the crossings below).
    * - R2
      - serious
      - A 1.0 V tap through five gate levels at ss_cold: nfet_01v8 and pfet_01v8 are off,
@@ -48,7 +51,8 @@ apply; the core check's behaviour with no bias current is in R1.
        at most 5 kohm each at ss_cold.
      - ``mux`` bench (every code at 0.95, 1.00, 1.05 V); ``flag_delay`` at ss_cold.
      - Worst path 2.42, 3.53, 1.79 kohm at tt, ss_cold, ff_hot; with 8 mismatch samples
-       at ss_cold 3.77 kohm. ``flag_delay`` met at every corner.
+       at ss_cold 3.77 kohm. ``flag_delay`` met at every corner. The worst crossing is
+       sf_cold with 3.70 kohm.
    * - R3
      - serious
      - The clock kick on the 0.3 pF input gates, filtered by networks that differ, gave
@@ -60,7 +64,9 @@ apply; the core check's behaviour with no bias current is in R1.
      - Residue at the decision instant, codes 0/16/31: -1.80/-1.72/-1.61 mV at tt,
        -1.61/-1.57/-1.49 mV at ss_cold, -2.10/-1.98/-1.82 mV at ff_hot. Against tt the
        code-16 value moves +0.16 and -0.26 mV; the spread over codes is at most 0.28 mV.
-       The absolute residue (about -5 mV at the rail) is trimmed out.
+       The absolute residue (about -5 mV at the rail) is trimmed out. At the crossings
+       the code-16 residue lies between -1.42 and -2.28 mV and the spread over codes is
+       at most 0.23 mV (extracted core).
    * - R4
      - serious
      - At small overdrive both outputs fall to about 0.7 V before one recovers, under a
@@ -74,7 +80,10 @@ apply; the core check's behaviour with no bias current is in R1.
        corner, none at ss_cold; at 1 mV above the trip 18 edges at tt and 2 at ff_hot,
        and 1 at 1 mV below at ff_hot. These are full decisions that alternate, not
        partial outputs: the decision kick through the input pair's gate-drain
-       capacitance lingers in the input networks. Open, see ``signoff/pending``.
+       capacitance lingers in the input networks. Open, see ``signoff/pending``. With
+       the settled trip of C1 the 1 mV cases show 2 edges at tt and ff_hot and none at
+       ss_cold, all 1 mV below the trip, and the ``chatter_far`` row holds 3 and 10 mV
+       at every corner.
    * - R5
      - serious
      - With a healthy rail the powerup figure could not go negative on an early release,
@@ -125,9 +134,13 @@ apply; the core check's behaviour with no bias current is in R1.
      - In a tree mux each code's five gates mismatch, changing the level spacing by 0.7 to
        1.4 mV sigma.
      - The one-level mux of R2.
-     - ``residue`` over all 32 codes with 8 mismatch samples.
-     - Not run yet. Step sigma from ``divider_op`` with 8 samples at tt is 0.03 mV, in a
-       run made before the dummy gates on the reference node were added.
+     - ``residue_codes`` over all 32 codes with 8 mismatch samples at tt and ss_cold
+       (``make residue-mismatch``).
+     - Within one sample the spacing of neighbouring levels departs from 6 mV with a
+       sigma of 0.035 to 0.051 mV; the worst single step over all samples is off by
+       -0.11 to +0.12 mV at tt and -0.04 to +0.20 mV at ss_cold, whose steps are 0.08 mV
+       long on average. The absolute level of a code moves with a sigma of 7.5 mV from
+       the string's resistor mismatch, which trim removes. Schematic core.
    * - R11
      - moderate
      - The logic in ``d_cosim`` draws nothing from the core, so the current row missed its
@@ -166,5 +179,221 @@ apply; the core check's behaviour with no bias current is in R1.
        extracted comparator.
      - The 30-sample offset bench runs on the extracted core in its analog configuration.
      - ``offset_sigma`` on the extracted core.
-     - Not built yet: the core is not drawn. Schematic sigma 1.20 mV at tt (30 samples).
-       Listed in ``signoff/pending``.
+     - ``signoff run signoff/core.toml`` simulates the offset bench on Magic's extraction
+       of the comparator and tail mirror, with the out_latch schematic as its load:
+       sigma 1.78, 1.77, 1.83 mV and mean +0.31, +0.31, +0.32 mV at tt, ss_cold, ff_hot
+       (30 samples). Signoff judges the row unmet because the load is not drawn, so it
+       stays in ``signoff/pending`` with a ``tool:`` reason. On the schematic the same
+       bench gives sigma 1.53, 1.50, 1.62 mV and mean +0.10, +0.06, +0.12 mV
+       (``make offset-corners``, which keeps the schematic leaves).
+
+Review of the first build and the core layout
+---------------------------------------------
+
+The first whole-macro build and the plan for the drawn core went through one more review
+by reading, by a reviewer who had no part in either. C1 was measured before it was fixed,
+in a transient of the whole macro at tt with the rail 0.4 mV under the code-16 trip: tap
+less reference at the decision instant moved from +0.64 mV at the operating point to
+-1.13 mV, settling by a factor of about 0.6 a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 22 20 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - serious
+     - The trim, chatter and model benches bisected the threshold from decisions 3 and 4
+       after an operating point, about 1 mV at the rail short of the running part's
+       threshold, while the search votes on settled decisions.
+     - One transient is carried through each search (``stop when`` and ``resume`` with
+       ``alter``). The first level is read at decisions 10 and 11, every later level is
+       held until a rail step of its size has settled to 0.02 mV at a factor of 0.55 a
+       cycle, then read at two decisions. The bracket starts at 3 mV and widens on a
+       failed end; both searches stop at 0.1 mV.
+     - ``settling`` design bench at tt and ss_cold: code-16 threshold read at decisions
+       3 to 4, 12 to 15 and 30 to 31 after an operating point and by the carried read,
+       and the offset bench's core read at decisions 1 to 2, 12 to 15 and 30 to 31.
+     - Against the read at decisions 30 to 31: decisions 3 to 4 give -0.97 and
+       -1.02 mV at tt and ss_cold, decisions 12 to 15 give +0.21 and -0.04 mV, and the
+       carried read as the trim bench takes it gives +0.03 and -0.08 mV. The offset
+       bench's read at decisions 1 to 2 is within 0.02 mV at the input. The trim bench
+       costs 20 % more CPU a sample (schematic core, runs before the core was drawn).
+       Near the trip the running part asserts in a repeating pattern over a band of
+       about 0.5 mV, so any two-decision read, the 30-cycle one included, lands within
+       that band (see the README).
+   * - C2
+     - minor
+     - The single MIM from Q to P put its bottom plate on P only.
+     - C1A and C1B, 1.4 um square each, in anti-parallel, each node taking one top
+       plate, mirrored about the pair's centre line.
+     - LVS; ``residue`` and the offset mean at the three corners before and after.
+     - LVS matches both. Without mismatch the extracted core has an input offset of
+       -0.27, -0.21, -0.17 mV at tt, ss_cold, ff_hot against +0.02, +0.01, +0.02 mV on
+       the schematic; over 30 samples the mean is +0.31, +0.31, +0.32 mV against +0.10,
+       +0.06, +0.12 mV. The extracted outn carries 0.16 fF more than outp, whose
+       regeneration start this shifts. Residue at code 16 on the extracted core is -1.77,
+       -1.59, -2.04 mV against -1.72, -1.57, -1.98 mV on the schematic before the split
+       (``residue``), and the spread over codes 0, 16 and 31 is at most 0.31 mV.
+   * - C3
+     - minor
+     - With the core drawn, the noise row would simulate extra capacitance on P and Q
+       and read low on a figure the specification binds on the schematic.
+     - The noise deck instantiates renamed copies of the schematic leaves for the
+       binding figure and the extracted core beside it, printed as
+       ``input_noise_extracted_estimate_mv``.
+     - ``noise`` row at every corner.
+     - Schematic 0.187 mV at tt and extracted estimate 0.135 mV, because the extracted
+       P and Q carry about 20 fF each (``signoff sim``, tt). The CI figures are in the
+       README.
+   * - C4
+     - minor
+     - The noise and comparator_step benches loaded the outputs with stand-in inverters
+       and the aux pin with a follower, unlike the out_latch.
+     - Both benches load the comparator with the out_latch itself, on its own supply.
+     - ``noise`` and ``comparator_step`` at the three corners, before and after.
+     - Noise is unchanged to four digits (0.1865, 0.1283, 0.2800 mV), because the outputs
+       sit at the core in precharge. The decision delay at 1 mV rises from 0.96, 1.17,
+       0.90 ns to 0.99, 1.19, 0.94 ns at tt, ss_cold, ff_hot, and the comparator's
+       current from 5.69 to 5.76 uA at tt (schematic core).
+   * - C5
+     - serious
+     - The comparator and tail mirror schematics held ideal wire-load capacitors, which
+       LVS refuses.
+     - The drawn leaves hold none; the tail wire between the two cells keeps its 3 fF
+       estimate in ``tarmon_core.spice``.
+     - ``lvs`` in ``signoff/core.toml``.
+     - Matched: comparator 20 devices and 8 ports, tail_mirror 15 devices and 5 ports.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the five crossings (``make crossings``, with the
+comparator and tail mirror extracted). ff_low_hot is ff at 1.62 V and 125 C;
+ss_cold_rc_low is ss at 1.62 V and -40 C with resistors and capacitors low;
+ff_hot_rc_high is ff at 1.98 V and 125 C with them high; sf_cold and fs_cold are at
+1.62 V and -40 C. Every block works at every crossing, so no crossing became a corner of
+the macro's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - ff_low_hot
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - sf_cold
+     - fs_cold
+   * - mux worst path (kohm)
+     - 2.43
+     - 3.53
+     - 1.79
+     - 3.70
+     - 2.26
+   * - trim step at the rail (mV)
+     - 5.91
+     - 6.07
+     - 5.92
+     - 6.00
+     - 6.00
+   * - comparator decision at +-0.5 mV, delay (ns)
+     - right, 1.55
+     - right, 1.59
+     - right, 1.14
+     - right, 1.18
+     - right, 1.51
+   * - tail current at 0.3 V against 0.5 V
+     - 0.998
+     - 0.998
+     - 0.999
+     - 0.999
+     - 0.998
+   * - detector switching point (V, share of core)
+     - 0.44, 0.27
+     - 0.56, 0.35
+     - 0.49, 0.25
+     - 0.47, 0.29
+     - 0.60, 0.37
+   * - latch glitch in non-deciding cycles (mV)
+     - 0.12
+     - 0.05
+     - 0.11
+     - 0.00
+     - 0.04
+   * - core check release, engage (V)
+     - 1.459, 1.408
+     - 1.459, 1.412
+     - 1.459, 1.408
+     - 1.488, 1.473
+     - 1.462, 1.410
+   * - release on the 10 us ramp (V)
+     - 1.476
+     - 1.480
+     - 1.485
+     - 1.523
+     - 1.478
+   * - residue at code 16, spread over codes 0, 16, 31 (mV)
+     - -2.26, 0.23
+     - -1.42, 0.22
+     - -2.28, 0.16
+     - -1.70, 0.19
+     - -1.63, 0.19
+
+At sf_cold the core check's hysteresis shrinks from about 50 mV to 15 mV. The hold still
+releases below the lowest core and holds with no bias, so the block works, but the
+margin against a noisy core is smaller there (see the failure notes).
+
+The drawn core
+--------------
+
+``layout/core.tcl`` places the kit's device generators at fixed coordinates and joins
+them with straight wires (``doc/core_layout.png``, written by ``doc/plot_layout.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Group
+     - As drawn
+     - Against the plan
+   * - input pair
+     - eight 5 um fingers at L = 1.35 um in two rows, ABBA over BAAB, a tied-off dummy
+       at each row end, inside a substrate ring
+     - as planned
+   * - P and Q
+     - tracks between the rows mirrored about the horizontal centre line, risers and
+       capacitor wiring mirrored about the vertical one; extracted 19.56 and 19.57 fF
+     - ABBA allows no exact mirror of P onto Q about the vertical line
+   * - outp and outn
+     - cross-coupling wires of equal length at two heights; extracted 5.56 and 5.72 fF
+     - not an exact mirror; the 0.16 fF difference is part of the systematic offset in C2
+   * - loads R1, R2
+     - eight 27.5 um strips each, ABBA four times, one dummy strip at each side, in a
+       substrate ring
+     - as planned, with eight segments in place of four to fit under the pair
+   * - C1A, C1B
+     - anti-parallel, between the pair and the latch, not over the pair
+     - as planned
+   * - latch and resets
+     - M3, M7, M4 in one row, the PMOS in one n-well above, mirrored about the vertical
+       centre line
+     - as planned
+   * - tail mirror
+     - bottom row dummy, MB1, MB2, MB5, MB0, MB3, MB4, dummy; the cascodes above in the
+       same order; C1 and C2 over the devices and R0; a substrate ring
+     - six devices leave no centre column, so the tail units' centroid lies half a pitch
+       (1.7 um) from MB0 and MB5 one pitch away
+   * - R0
+     - ten 14 um segments in series
+     - each segment adds the model's contact resistance, so R0 simulates 3.4 % above the
+       schematic's single device (about 5 mV more between ibias and bg at 1 uA)
+
+The comparator is 22.4 by 73.8 um (1654 um2), the tail mirror 45.2 by 22.9 um
+(1034 um2). DRC in the kit's KLayout deck and Magic's full rules, LVS and PEX pass in
+``signoff run signoff/core.toml``.

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while building TARMON, with its cause and its fix. Every figure is from a
-schematic simulation in ngspice, run with ``signoff sim signoff/tarmon.toml BENCH`` for
-the bench named in the note, or from a scratch deck where the note says so.
+simulation in ngspice, run with ``signoff sim signoff/tarmon.toml BENCH`` for the bench
+named in the note, or from a scratch deck where the note says so. Figures are schematic
+unless the note names the extracted core.
 
 Divider
 -------
@@ -59,8 +60,21 @@ Gain lost to the bias source's shunt
    tail is 3.7 uA and the gain at tt fell to 9.0. R1 and R2 were raised from 200 to
    220 kohm, which restored 9.76 (``comparator_step``, tt).
 
+Threshold read before the input networks settled
+   The trim and chatter benches started every bisection step from an operating point and
+   read decisions 3 and 4, while the clock kick left in the input networks settles by
+   about 0.6 a cycle. Their thresholds came out about 1 mV at the rail below the one the
+   running part shows at decision 30 (``settling``, tt and ss_cold). The searches now
+   carry one transient and hold each new level until a step of its size has settled, so
+   the read lands within 0.1 mV of the 30-cycle read at both corners. At 0.2 mV of
+   resolution the rounding alone left -0.13 mV at ss_cold, so the trim search now stops
+   at 0.1 mV.
+
 Output latch
 ------------
+
+Hysteresis of the core check at sf_cold
+   SF_COLD_NOTE
 
 Core check released with no bias current
    The second-stage pull-up was a pfet_01v8 at L = 0.15 um, whose off leakage of about
@@ -87,8 +101,27 @@ Pending decision taken at release (ff_hot)
    started after it can clear the flag. The margin at ff_hot is +50.8 ns in the CI run
    kept in ``ci_output.txt``.
 
+Layout
+------
+
+Empty GDS from a second layout run
+   Magic's ``load`` read back the ``.mag`` that the previous run had saved, whose
+   generated device cells had never been written, and the GDS came out with no shapes.
+   Each leaf's section now deletes its old ``.mag`` before loading it.
+
 Bench scripting
 ---------------
+
+Residue vector lost between analyses
+   The 32-code residue deck stored each code's figure after ``destroy all``, by an index
+   vector that had lived in the destroyed plot, so every entry kept its initial value
+   and the spacing came out as -1 mV. The figure is now stored before the plot is
+   destroyed, with the loop counter held in the constant plot.
+
+Glitch figure taken for a missing unit prefix
+   Signoff refused the ``latch_hold`` row at 0.12 mV against a 50 mV bound, taking so
+   small a value for a figure printed without its prefix. The glitch really is a tenth of
+   a millivolt, so the bench lists ``glitch_mv`` as printed.
 
 ngspice control blocks
    Several figures vanished or runs were voided by the control language: a vector named
