@@ -118,6 +118,14 @@ Residue vector lost between analyses
    and the spacing came out as -1 mV. The figure is now stored before the plot is
    destroyed, with the loop counter held in the constant plot.
 
+Carried transient ran past its stop
+   In the CI run on a clean clone, the trim search of one sample (ss_cold, sample 7) never
+   paused at 5.405 us and ran on to the end of its 200 us transient, so the bench failed
+   and cost 17 minutes. The search stopped with ``stop when time = T``, which ngspice
+   meets only at a point within a few ulps of T. It now stops at the first point at or
+   after T, which lies within one 10 ns step and still in precharge, and the pause is
+   checked to lie in that window. The same sample then finished at every point.
+
 Glitch figure taken for a missing unit prefix
    Signoff refused the ``latch_hold`` row at 0.12 mV against a 50 mV bound, taking so
    small a value for a figure printed without its prefix. The glitch really is a tenth of

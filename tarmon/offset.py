@@ -90,16 +90,19 @@ class CarriedReader:
         if decisions[-1] >= self.cycles:
             raise MeasurementError(f"the search needs more than {self.cycles} cycles")
 
-        # stop just after the clock falls; the latch holds the last decision through precharge
+        # stop just after the clock falls; the latch holds the last decision through precharge.
+        # ngspice can step past an exact time by a few ulps and then never stop, so the stop
+        # takes the first point at or after it, which lies within one step in precharge.
+        pause = self._pause(decisions[-1])
         self.ng.command("delete all")
-        self.ng.command(f"stop when time = {self._pause(decisions[-1]):.12g}")
+        self.ng.command(f"stop when time >= {pause:.12g}")
         if self.decision is None:
             self.ng.command(f"tran {self.step:.6g} {period * (self.cycles + 1):.6g}")
         else:
             self.ng.command("resume")
         time = self.ng.vector("time")
-        if abs(time[-1] - self._pause(decisions[-1])) > 1e-12:
-            raise SimulationError(f"transient paused at {time[-1]:.6g} s, not at {self._pause(decisions[-1]):.6g} s")
+        if not pause - 1e-12 <= time[-1] <= pause + self.step + 1e-12:
+            raise SimulationError(f"transient paused at {time[-1]:.6g} s, not within a step after {pause:.6g} s")
 
         data = {name: self.ng.vector(name) for name in [self.flag, self.supply] + self.extra}
         self.last = data

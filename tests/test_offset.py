@@ -22,12 +22,15 @@ def known_offset_circuit(offset, high=CORE):
     ]
 
 
-class KnownOffset(unittest.TestCase):
+class Simulated(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.ng = Ngspice()
         for line in SETUP:
             cls.ng.command(line)
+
+
+class KnownOffset(Simulated):
 
     def extract(self, circuit, low=-0.03, high=0.03):
         self.ng.circuit(circuit)
@@ -79,12 +82,7 @@ def timed_circuit():
     ]
 
 
-class Carried(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.ng = Ngspice()
-        for line in SETUP:
-            cls.ng.command(line)
+class Carried(Simulated):
 
     def reader(self, ratio=0.5, first=3, least=1, cycles=2000):
         def apply(level):
