@@ -39,10 +39,10 @@ apply; the core check's behaviour with no bias current is in R1.
        hysteresis, output holding with no bias.
      - ``release`` bench at the three corners; ``powerup_hold`` and ``function`` rows at
        every corner.
-     - Release 1.458, 1.460, 1.459 V and engage 1.406, 1.411, 1.408 V at tt, ss_cold,
-       ff_hot (hysteresis 52, 48, 51 mV). With no bias the check holds. Rows met, see
-       the README. At the crossings the release lies at 1.459 to 1.488 V; at sf_cold the
-       hysteresis shrinks to 15 mV (see the crossings below).
+     - Release 1.455, 1.455, 1.457 V and engage 1.403, 1.403, 1.406 V at tt, ss_cold,
+       ff_hot (hysteresis 52, 52, 51 mV), with the tail mirror extracted and after the
+       change to the check's pair that the sf_cold crossing asked for (see the crossings
+       below). With no bias the check holds. Rows met, see the README.
    * - R2
      - serious
      - A 1.0 V tap through five gate levels at ss_cold: nfet_01v8 and pfet_01v8 are off,
@@ -327,17 +327,17 @@ the macro's configuration.
      - 0.00
      - 0.04
    * - core check release, engage (V)
-     - 1.459, 1.408
-     - 1.459, 1.412
-     - 1.459, 1.408
-     - 1.488, 1.473
-     - 1.462, 1.410
+     - 1.457, 1.406
+     - 1.455, 1.403
+     - 1.457, 1.406
+     - 1.455, 1.405
+     - 1.456, 1.405
    * - release on the 10 us ramp (V)
-     - 1.476
-     - 1.480
+     - 1.474
+     - 1.474
      - 1.485
-     - 1.523
-     - 1.478
+     - 1.474
+     - 1.474
    * - residue at code 16, spread over codes 0, 16, 31 (mV)
      - -2.26, 0.23
      - -1.42, 0.22
@@ -345,9 +345,10 @@ the macro's configuration.
      - -1.70, 0.19
      - -1.63, 0.19
 
-At sf_cold the core check's hysteresis shrinks from about 50 mV to 15 mV. The hold still
-releases below the lowest core and holds with no bias, so the block works, but the
-margin against a noisy core is smaller there (see the failure notes).
+The first crossing run found the core check's hysteresis at sf_cold down to 15 mV
+(release 1.488 V, engage 1.473 V). The block still worked, but the check's pair was
+changed at the cause (see the failure notes), and the release and ramp rows above are
+from the ``release`` bench after that change.
 
 The drawn core
 --------------

@@ -74,7 +74,16 @@ Output latch
 ------------
 
 Hysteresis of the core check at sf_cold
-   SF_COLD_NOTE
+   At sf_cold (sf, 1.62 V, -40 C) the check released at 1.488 V and engaged at
+   1.473 V, a hysteresis of 15 mV against about 50 mV elsewhere (``release``, crossings).
+   The first stage compared correctly, but its lvt pair held the bias node near 0.46 V,
+   so the drain on the tap side could not fall below about 0.47 V, and ``Mready``, a
+   standard pfet whose threshold is 1.11 V there, could not beat its sink until the core
+   itself was high enough. A standard-vt pair of the same area (2/2 um) puts the bias
+   node near 0.35 V, and the check now releases at 1.455 V and engages at 1.405 V at
+   sf_cold, with 50 to 52 mV of hysteresis at every corner and crossing. An lvt
+   ``Mready`` was tried and rejected, because the starved first stage then released the
+   hold at 0.77 V on the cold power-up ramp.
 
 Core check released with no bias current
    The second-stage pull-up was a pfet_01v8 at L = 0.15 um, whose off leakage of about

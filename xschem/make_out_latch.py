@@ -145,16 +145,16 @@ def build_schematic():
 
     # core check comparator, first stage
     pair_x, pair_y = 1200, check_y + 200
-    pair = dict(W=4, L=1)
+    pair = dict(W=2, L=2)
     load = dict(W=2, L=2)
     sheet.text("static comparator: 5-transistor first stage with its tail on the bias pin", pair_x, check_y - 200, 0.3)
     sheet.mos("pfet_01v8_lvt", "Mload_ref", pair_x, pair_y, load, "drain_ref", "drain_ref", "vdd",
-              "lvt, long: 0.25 V left for the pair at 1.42 V, ss, -40 C")
+              "lvt, long: 0.39 V left for the pair at 1.42 V, ss, -40 C")
     sheet.mos("pfet_01v8_lvt", "Mload_tap", pair_x + 600, pair_y, load, "drain_tap", "drain_ref", "vdd",
               "mirror of the ref side")
-    sheet.mos("nfet_01v8_lvt", "Mpair_ref", pair_x, pair_y + 200, pair, "drain_ref", "vref", "bias",
-              "lvt, 4 um2: bias node at 0.41 V at 1.42 V, ss, -40 C")
-    sheet.mos("nfet_01v8_lvt", "Mpair_tap", pair_x + 600, pair_y + 200, pair, "drain_tap", "tap", "bias",
+    sheet.mos("nfet_01v8", "Mpair_ref", pair_x, pair_y + 200, pair, "drain_ref", "vref", "bias",
+              "standard vt, 4 um2: bias node low for mready's drive, 0.27 V at 1.42 V, ss, -40 C")
+    sheet.mos("nfet_01v8", "Mpair_tap", pair_x + 600, pair_y + 200, pair, "drain_tap", "tap", "bias",
               "matched to the ref side")
     sheet.mos("pfet_01v8_lvt", "Mdefault_tap", pair_x + 600, pair_y - 200, dict(W=0.42, L=1), "drain_tap", "vdd", "vdd",
               "off-state leakage: drain_tap rises with no bias current")
@@ -167,7 +167,7 @@ def build_schematic():
     sheet.mos("nfet_01v8", "Msink_diode", stage_x, pair_y + 200, dict(W=1, L=2), "sink_gate", "sink_gate", "vss",
               "long: copies low currents")
     sheet.mos("pfet_01v8", "Mready", stage_x + 600, pair_y, dict(W=2, L=0.35), "ready", "drain_tap", "vdd",
-              "l=0.35: little leakage off, still beats the sink at ss, -40 C")
+              "l=0.35: little leakage off, beats the sink from 1.40 V at sf, -40 C")
     sheet.mos("nfet_01v8", "Msink", stage_x + 600, pair_y + 200, dict(W=0.5, L=2), "ready", "sink_gate", "vss",
               "half the diode: about 0.1 uA against mready")
     sheet.mos("nfet_01v8_lvt", "Mdefault_ready", stage_x + 600, pair_y + 400, SMALL_N, "ready", "vss", "vss",
