@@ -331,7 +331,7 @@ the macro's configuration.
      - 1.455, 1.403
      - 1.457, 1.406
      - 1.455, 1.405
-     - 1.456, 1.405
+     - 1.456, 1.404
    * - release on the 10 us ramp (V)
      - 1.474
      - 1.474

@@ -18,57 +18,84 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet), simulated in ngspice by `signoff run signoff/tarmon.toml` in the CI run of `.ci/run` on a clean clone whose output is kept in `doc/ci_output.txt`; that run ended in SIGNOFF OPEN. A threshold error is at the rail and after trim unless marked raw; offset and noise are at the comparator input.
+Every figure below was simulated in ngspice by `signoff run` in the CI run of `.ci/run` on a clean clone whose output is kept in `doc/ci_output.txt`. Both configurations ended in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function: raw trip and release error at code 16 | ±96 mV | +1.9, +8.1 mV | −0.1, +10.1 mV | +1.9, +10.0 mV |
-| flag_delay | ≤ 400 ns | 243 ns | 243 ns | 220 ns |
-| powerup_hold: margin, healthy and low rail | ≥ 0 ns | 44.7, 5791 ns | 46.5, 4792 ns | 50.8, 6497 ns |
-| trimmed_error: 8 samples, five supply and temperature points each | ±15 mV | −3.0 to +2.1 mV | −3.4 to +2.1 mV | −4.3 to +5.5 mV |
-| offset_sigma: 30 samples (stretch 2 mV) | ≤ 4 mV | 1.20 mV | – | – |
-| noise: estimate from `.noise` (stretch 0.3 mV) | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
-| rail_current | ≤ 10 µA | 8.27 µA | – | – |
-| core_current | ≤ 30 µA | 8.72 µA | – | – |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function: raw trip and release error at code 16 | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
+| flag_delay | extracted | ≤ 400 ns | 243 ns | 267 ns | 219 ns |
+| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 49.4, 5795 ns | 46.9, 4892 ns | 20.4, 6569 ns |
+| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −3.4 to +3.2 mV | −3.9 to +2.1 mV | −3.2 to +3.2 mV |
+| offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
+| offset_sigma_extracted: 30 samples, `signoff/core.toml` | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
+| noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
+| noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
+| rail_current | extracted | ≤ 10 µA | 8.27 µA | – | – |
+| core_current | extracted | ≤ 30 µA | 9.61 µA | – | – |
+| trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.08 mV | 5.92 mV |
+| latch_hold: flag movement in non-deciding cycles | extracted mirror | ≤ 50 mV | 0.00 mV | 0.05 mV | 0.12 mV |
+| chatter_far: flag events 3 and 10 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 
-The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. The model, the logic's bench and reset test, and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`.
+The rows trim_step, latch_hold and chatter_far are the design's own. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, because the offset bench's load, the out_latch, is never drawn, so the row stands in `signoff/pending` with a `tool:` reason and the figures above. The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. With the rail 1 mV below the settled trip the chatter bench still sees 1, 1 and 4 flag edges in 50 cycles at tt, ss_cold and ff_hot (listed in `signoff/pending`).
+
+Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, and an input-pair drain wired to the wrong track fails LVS of the comparator. The model, the logic's bench and reset test, and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
 
 ## Use
 
     make          # netlists from the schematics, then the monitor bench at tt
+    make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
     make test     # unit tests, the RTL test and signoff run on every configuration in signoff/
 
-`make design` runs the design benches (mux, residue, release, chatter and the block benches) at tt, ss_cold and ff_hot into `build/design/`.
+| Target | Runs |
+|---|---|
+| `make design` | the design benches (mux, residue, release, chatter, settling and the block benches) at tt, ss_cold and ff_hot into `build/design/` |
+| `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` into `build/crossings/` |
+| `make residue-mismatch` | the 32-code residue bench with 8 mismatch samples at tt and ss_cold |
+| `make offset-corners` | the offset bench on the schematic core, 30 samples at the three corners |
+| `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
+
+## Threshold reads
+
+The trim and chatter benches bisect the rail threshold in one transient that is carried through the whole search, so the part keeps running between levels. The first level is read at decisions 10 and 11 after the operating point. Every later level is applied in precharge and held until a rail step of its size has settled to 0.02 mV, taking a step response that shrinks by 0.55 a cycle, and is then read at the next two decisions. A level is asserted if either decision asserts. The bracket starts at ±3 mV around the target or the previous point and is doubled on the side whose check fails. A search that cannot bracket the threshold or runs past 2000 cycles fails. Both benches stop at 0.1 mV.
+
+Near its threshold the running part does not settle to one decision. The decision kick that lingers in the input networks makes the flag assert in a repeating pattern over a band of about 0.5 mV of the rail, so a two-decision read lands somewhere in that band. The `settling` design bench measured the asserted share of decisions 20 to 59 around the read at decisions 30 to 31 (schematic core, before it was drawn):
+
+| Rail against decisions 30 to 31 | −0.5 mV | −0.3 mV | −0.1 mV | +0.1 mV | +0.3 mV |
+|---|---|---|---|---|---|
+| asserted share, tt | 0.60 | 0.55 | 0.35 | 0.30 | 0 |
+| asserted share, ss_cold | 1 | 0.78 | 0.33 | 0 | 0 |
 
 ## Run time
 
-The whole macro costs about 0.5 s of CPU for each 100 ns clock cycle with a 10 ns largest step (monitor at tt). CPU of each bench at tt, measured on this machine:
+The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 ns largest step (monitor, 300 cycles). CPU of each bench at tt on the extracted core, measured on this machine with `signoff sim` under `/usr/bin/time`:
 
 | Bench | Runs at tt | CPU |
 |---|---|---|
-| monitor | 1 | 2.6 min |
-| falling | 1 | 2.9 min |
-| powerup | 1 | 1.2 min |
-| current | 1 | 0.3 min |
-| noise | 1 | under 0.1 min |
-| offset | 30 samples | 4.0 min |
-| trim | 8 samples | 47.6 min |
+| monitor | 1 | 2.2 min |
+| falling | 1 | 2.4 min |
+| powerup | 1 | 1.3 min |
+| current | 1 | 0.5 min |
+| noise | 1 | 0.1 min |
+| chatter | 1 | 3.1 min |
+| offset | 30 samples | 4.9 min |
+| trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
 
-The whole `signoff run` took 135 CPU-minutes and 17.5 minutes of wall time on 8 cores; the whole of `.ci/run` on a clean clone took 15 to 19 minutes in three runs. If CI passes 30 minutes on 8 cores, the trim bench is cut first: its bisection starts from a bracket of ±6 mV around the previous point in place of ±10 mV, and it takes its two decisions one cycle earlier.
+The CI run kept in `doc/ci_output.txt` took 23.4 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes.
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Icarus Verilog, GNU make, and Python 3 with NumPy; and the SKY130 kit (sky130A) under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and symbols; `divider.sch` and `out_latch.sch` are typed out by `make_divider.py` and `make_out_latch.py` |
+| `layout/` | `core.tcl`, the Magic script of the drawn comparator and tail mirror |
 | `spice/` | the core (`tarmon_core`) and the macro (`tarmon`) above the leaves |
 | `rtl/` | `tarmon_trim.sv`, the trim search |
-| `benches/` | ngspice decks of the rows and the design benches |
+| `benches/` | ngspice decks of the rows and the design benches; `crossings.toml`, the crossing corners for `make crossings` |
 | `tarmon/` | Python: offset and threshold bisection, the trim bench, waveform measurements |
-| `tests/` | unit tests, the RTL test, `cases/` and `fixtures/` |
-| `signoff/` | the configuration, the lock's copy and `pending` |
-| `doc/` | design review, failure notes |
+| `tests/` | unit tests, the RTL test, `faults/` (planted faults), `cases/` and `fixtures/` |
+| `signoff/` | the macro's and the drawn core's configurations, the lock's copy and `pending` |
+| `doc/` | design review, failure notes, the layout plot and its script |
