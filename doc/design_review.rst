@@ -81,9 +81,9 @@ apply; the core check's behaviour with no bias current is in R1.
        and 1 at 1 mV below at ff_hot. These are full decisions that alternate, not
        partial outputs: the decision kick through the input pair's gate-drain
        capacitance lingers in the input networks. Open, see ``signoff/pending``. With
-       the settled trip of C1 the 1 mV cases show 2 edges at tt and ff_hot and none at
-       ss_cold, all 1 mV below the trip, and the ``chatter_far`` row holds 3 and 10 mV
-       at every corner.
+       the settled trip of C1 and the extracted core, the rail 1 mV below the trip gives
+       1, 1 and 4 edges in 50 cycles at tt, ss_cold and ff_hot, 1 mV above it none, and
+       the ``chatter_far`` row holds 3 and 10 mV at every corner (CI run).
    * - R5
      - serious
      - With a healthy rail the powerup figure could not go negative on an early release,
