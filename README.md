@@ -18,7 +18,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice by `signoff run` in the CI run of `.ci/run` on a clean clone whose output is kept in `doc/ci_output.txt`. Both configurations ended in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input.
+Every figure below was simulated in ngspice by `signoff run` in the CI run of `.ci/run` on a clean clone of commit d1445b0, whose output is kept in `doc/ci_output.txt`. Both configurations ended in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | offset | 30 samples | 4.9 min |
 | trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
 
-The CI run kept in `doc/ci_output.txt` took 23.4 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes.
+The CI run kept in `doc/ci_output.txt` (commit d1445b0, on a clean clone) took 23.0 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes. The two CI runs before it took 22.1 and 23.4 minutes.
 
 ## Tools
 
