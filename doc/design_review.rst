@@ -235,11 +235,13 @@ less reference at the decision instant moved from +0.64 mV at the operating poin
      - LVS; ``residue`` and the offset mean at the three corners before and after.
      - LVS matches both. Without mismatch the extracted core has an input offset of
        -0.27, -0.21, -0.17 mV at tt, ss_cold, ff_hot against +0.02, +0.01, +0.02 mV on
-       the schematic; over 30 samples the mean is +0.31, +0.31, +0.32 mV against +0.10,
-       +0.06, +0.12 mV. The extracted outn carries 0.16 fF more than outp, whose
+       the schematic (``signoff sim signoff/core.toml offset --samples 0``, with and
+       without ``--schematic``). Over 30 samples the mean is +0.31, +0.31, +0.32 mV
+       extracted (``signoff run signoff/core.toml``) against +0.10, +0.06, +0.12 mV on
+       the schematic (``make offset-corners``). The extracted outn carries 0.16 fF more than outp, whose
        regeneration start this shifts. Residue at code 16 on the extracted core is -1.77,
-       -1.59, -2.04 mV against -1.72, -1.57, -1.98 mV on the schematic before the split
-       (``residue``), and the spread over codes 0, 16 and 31 is at most 0.31 mV.
+       -1.59, -2.04 mV (``residue``, ``signoff sim`` at the three corners) against -1.72,
+       -1.57, -1.98 mV on the schematic before the split (first build), and the spread over codes 0, 16 and 31 is at most 0.31 mV.
    * - C3
      - minor
      - With the core drawn, the noise row would simulate extra capacitance on P and Q
@@ -370,10 +372,14 @@ them with straight wires (``doc/core_layout.png``, written by ``doc/plot_layout.
    * - P and Q
      - tracks between the rows mirrored about the horizontal centre line, risers and
        capacitor wiring mirrored about the vertical one; extracted 19.56 and 19.57 fF
-     - ABBA allows no exact mirror of P onto Q about the vertical line
+     - ABBA allows no exact mirror of P onto Q about the vertical line; the tail riser
+       on metal 3 crosses only the upper row's middle fingers, and tail couples 3.22 fF
+       to P and 3.17 fF to Q
    * - outp and outn
      - cross-coupling wires of equal length at two heights; extracted 5.56 and 5.72 fF
-     - not an exact mirror; the 0.16 fF difference is part of the systematic offset in C2
+     - not an exact mirror; outn couples 0.55 fF to Q where outp couples 0.34 fF to P,
+       which with the 0.16 fF difference gives the systematic offset in C2 (about
+       -0.2 mV at the input, trimmed out, drifting 0.1 mV over the corners)
    * - loads R1, R2
      - eight 27.5 um strips each, ABBA four times, one dummy strip at each side, in a
        substrate ring
@@ -392,9 +398,11 @@ them with straight wires (``doc/core_layout.png``, written by ``doc/plot_layout.
        (1.7 um) from MB0 and MB5 one pitch away
    * - R0
      - ten 14 um segments in series
-     - each segment adds the model's contact resistance, so R0 simulates 3.4 % above the
-       schematic's single device (about 5 mV more between ibias and bg at 1 uA)
+     - each segment adds the model's head resistance, so R0 simulates 6.2 % above the
+       schematic's single device (148.9 against 140.3 kohm at tt, an operating point of
+       the kit's model), and ibias sits 8 mV higher above bg at 0.92 uA
 
+Wiring capacitances in this table are totals from ``signoff extract signoff/core.toml``.
 The comparator is 22.4 by 73.8 um (1654 um2), the tail mirror 45.2 by 22.9 um
 (1034 um2). DRC in the kit's KLayout deck and Magic's full rules, LVS and PEX pass in
 ``signoff run signoff/core.toml``.
