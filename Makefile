@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists layout plot generated monitor test unit rtl-test signoff design crossings residue-mismatch offset-corners clean
+.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners clean
 
 all: netlists monitor
 
@@ -65,6 +65,12 @@ rtl-test:
 		tests/rtl/tarmon_trim_tb.sv rtl/tarmon_trim.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/rtl/tarmon_trim_tb.vvp | tee build/rtl/tarmon_trim_tb.log
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_tb.log
+
+# cocotb bench around the model, and the reset test
+rtl:
+	@mkdir -p build/rtl
+	$(PYTHON) -m tarmon.rtl | tee build/rtl/rtl.txt
+	@grep -q '^failures = 0$$' build/rtl/rtl.txt && grep -q '^unknown_outputs = 0$$' build/rtl/rtl.txt
 
 signoff: netlists layout generated
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

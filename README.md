@@ -38,7 +38,7 @@ Every figure below was simulated in ngspice by `signoff run` in the CI run of `.
 
 The rows trim_step, latch_hold and chatter_far are the design's own. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, because the offset bench's load, the out_latch, is never drawn, so the row stands in `signoff/pending` with a `tool:` reason and the figures above. The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. With the rail 1 mV below the settled trip the chatter bench still sees 1, 1 and 4 flag edges in 50 cycles at tt, ss_cold and ff_hot (listed in `signoff/pending`).
 
-Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, and an input-pair drain wired to the wrong track fails LVS of the comparator. The model, the logic's bench and reset test, and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
+Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, and an input-pair drain wired to the wrong track fails LVS of the comparator. The model and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
 
 ## Use
 
@@ -52,6 +52,7 @@ Every planted fault is caught in the same run: trim steps sized for 5 mV fail tr
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` into `build/crossings/` |
 | `make residue-mismatch` | the 32-code residue bench with 8 mismatch samples at tt and ss_cold |
 | `make offset-corners` | the offset bench on the schematic core, 30 samples at the three corners |
+| `make rtl` | the trim logic's cocotb bench around the model and its reset test, as the `rtl` bench runs them |
 | `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## Threshold reads
@@ -64,6 +65,34 @@ Near its threshold the running part does not settle to one decision. The decisio
 |---|---|---|---|---|---|
 | asserted share, tt | 0.60 | 0.55 | 0.35 | 0.30 | 0 |
 | asserted share, ss_cold | 1 | 0.78 | 0.33 | 0 | 0 |
+
+## Trim logic
+
+The search in `rtl/tarmon_trim.sv` is checked by two Icarus runs, which the `rtl` bench (`python3 -m tarmon.rtl`, also `make rtl`) starts one after the other. Both compile the RTL with the kit's cell models, so the clock gate is the real `sky130_fd_sc_hd__dlclkp_1`.
+
+The cocotb bench `tests/rtl/trim_model_bench.py` puts the threshold model in place of the comparator. Twenty nanoseconds after every rising clock edge it reads `code`, asks the model part whether the flag asserts at 2.997 V with the next standard normal draw of the part's seeded stream, and drives `flag` with the answer, so the logic samples that decision at the next rising edge as it would the out_latch. Decision 0 of a search is the one after the first rising edge that follows the rise of `trim_run` (or the release of `rst_n` with `trim_run` held high). The draws of decisions 0 to 119 go to `model_search` in that order, and the bench counts a failure for each of these mismatches:
+
+| Check | Failure |
+|---|---|
+| trim_code | `trim_code` differs from `model_search` on the same draws, from decision 120 on |
+| sequence | `code` at a decision from 0 to 119 differs from the code that the model's search tries at that index |
+| done_early, done_late, done_time | `trim_done` is high before decision 120's edge, low from it on while `trim_run` is high, or rises at any other time than 120 clock periods after decision 0's edge |
+| hold | `code` differs from the result while `trim_run` stays high after the search |
+| code_in | `code` differs from `code_in` with `trim_run` low, in any cycle or after any change of `code_in` |
+| reset | `trim_code` or `trim_done` is not zero 1 ns after `rst_n` falls |
+
+Parts are built from every `tests/cases/model_*.json` and differ only in their input offset. For `model_ideal.json` (code c trips at 3.000 V + (15.5 − c) × 6 mV, 0.2 mV comparator noise, 1 pF networks) there are eight parts within one noise sigma of each of the 31 code edges, 100 parts spread over the whole range, and four parts beyond each end, which trim to codes 0 and 31. Each part in turn runs one of five cases: a single search, two searches without a reset, a search cut short by `trim_run` falling and then a whole one, a reset midway with `trim_run` dropped before the release and then a whole search, and a reset midway with `trim_run` held high, after which the search starts again at the release. `trim_run` changes at eight phases of the cycle, and `code_in` moves at random throughout. The bench prints `failures = N`, and a run that crashes or stops early prints no `failures` figure and exits non-zero.
+
+The reset test `tests/rtl/tarmon_trim_reset_tb.sv` starts with every input unknown, asserts `rst_n` and prints the unknown output bits, summed over six points: in reset with the other inputs still unknown, with the clock running, with `trim_run` low and `code_in` known, with `trim_run` high, after the release, and after a whole search on a steady flag. While `trim_run` and `code_in` are unknown only `trim_code` and `trim_done` are counted, because `code` follows those inputs.
+
+| Figure (`signoff sim signoff/tarmon.toml rtl --corner tt`) | Result |
+|---|---|
+| parts, of which within a noise sigma of a code edge | 356, 269 |
+| whole searches checked | 427 |
+| failures | 0 |
+| unknown_outputs | 0 |
+
+In 27 of the searches on parts near an edge the result is not the model's `likely_code`, so the bench sees the votes' noise reach the result. The planted fault `tests/faults/tie_keeps_bit.patch` keeps a bit on a tie of 8 votes; the bench counts 55 failures with it, 21 of them wrong trim codes, and `signoff run signoff/tarmon.toml --only faults` reports it caught by logic_bench.
 
 ## Run time
 
@@ -79,12 +108,13 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | chatter | 1 | 3.1 min |
 | offset | 30 samples | 4.9 min |
 | trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
+| rtl | 1 | 0.2 min |
 
 The CI run kept in `doc/ci_output.txt` (commit d1445b0, on a clean clone) took 23.0 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes. The two CI runs before it took 22.1 and 23.4 minutes.
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
