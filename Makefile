@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners clean
+.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners model-bare population trim-population clean
 
 all: netlists monitor
 
@@ -109,6 +109,47 @@ offset-corners: build/mismatch/offset_schematic.txt
 build/mismatch/offset_schematic.txt: netlists
 	@mkdir -p build/mismatch
 	signoff sim signoff/tarmon.toml offset --schematic --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/mismatch/offset_schematic > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# the model with the bare core's offset in place of the front-end threshold and step
+model-bare: build/model/bare.txt
+
+build/model/bare.txt: netlists layout
+	@mkdir -p build/model
+	TARMON_MODEL_OFFSET=bare signoff sim signoff/tarmon.toml model --corner tt --out build/model/bare > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# trimmed population of the model at the three corners, with the extracted core's offset sigma
+POPULATION_PARTS = 10000
+POPULATION_SEED = 20261225
+
+population: build/population/population.txt
+
+build/population/model.txt: netlists layout
+	@mkdir -p build/population
+	signoff sim signoff/tarmon.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/population/model > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+build/population/offset.txt: netlists layout
+	@mkdir -p build/population
+	signoff sim signoff/core.toml offset --corner tt,ss_cold,ff_hot --samples 30 -j 4 --out build/population/offset > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+build/population/population.txt: build/population/model.txt build/population/offset.txt
+	$(PYTHON) -m tarmon.population --parts $(POPULATION_PARTS) --seed $(POPULATION_SEED) \
+		--parameters $(CORNERS:%=build/population/model/spec/model/%/model_parameters.json) \
+		--offsets build/population/offset/spec/values.csv \
+		$(if $(wildcard build/population/trim.txt),--trim build/population/trim) \
+		--csv build/population/population.csv > $@.tmp || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
+
+# transistor trim of 30 mismatch samples at tt, to set beside the model's population
+trim-population: build/population/trim.txt
+
+build/population/trim.txt: netlists layout
+	@mkdir -p build/population
+	signoff sim signoff/tarmon.toml trim --corner tt --samples 30 -j 4 --out build/population/trim > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 clean:

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,6 @@ import numpy as np
 from tarmon import model, trim
 
 ROW_OFFSET = "offset_sigma_extracted"
-ROW_TRIM = "trimmed_error"
 
 
 def offset_sigmas(path):
@@ -25,17 +25,19 @@ def offset_sigmas(path):
     return sigmas
 
 
-def transistor_errors(path, corner):
-    """Trimmed errors of every sample at a corner, in mV, in the trim bench's point order."""
-    samples = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] == ROW_TRIM and row["where"].startswith(f"{corner} sample"):
-                samples.setdefault(row["where"], []).append(float(row["value"]))
-    for where, values in samples.items():
+def transistor_errors(run, corner):
+    """Trimmed errors of every sample at a corner, in mV, in the trim bench's point order.
+
+    They are read from each sample's own output, because values.csv lists a value
+    that repeats within a sample only once.
+    """
+    samples = []
+    for log in sorted(Path(run).glob(f"spec/trim/{corner}_sample_*/command.log")):
+        values = [float(v) for v in re.findall(r"^error_mv = (\S+)$", log.read_text(), re.MULTILINE)]
         if len(values) != len(trim.POINTS):
-            raise model.ParameterError(f"{where} holds {len(values)} points, not {len(trim.POINTS)}")
-    return np.array(list(samples.values()))
+            raise model.ParameterError(f"{log} holds {len(values)} points, not {len(trim.POINTS)}")
+        samples.append(values)
+    return np.array(samples)
 
 
 def summary(values):
@@ -46,7 +48,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters", required=True, nargs="+", help="model_parameters.json of each corner")
     parser.add_argument("--offsets", required=True, help="values.csv of the core's offset run with samples")
-    parser.add_argument("--trim", help="values.csv of a transistor trim run with samples")
+    parser.add_argument("--trim", help="folder of a transistor trim run with samples (signoff sim --out)")
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=20261225)
     parser.add_argument("--csv", help="write every part's code and errors here")

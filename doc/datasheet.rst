@@ -1,0 +1,399 @@
+TARMON brown-out monitor
+========================
+
+TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-management chip.
+It watches a 3.3 V rail and asserts ``flag`` while the rail is below a falling threshold
+of 3.000 V, which production trim places within ±15 mV from -40 to 125 C on a 1.62 to
+1.98 V core. A res_high_po string divides the rail by about three, and a 5-bit
+transmission-gate mux picks one of 32 taps. A Strong Arm comparator whose input pair
+also works as a static preamplifier during precharge compares the tap with the 1.000 V
+reference ten million times a second, and a static latch holds each decision on
+``flag``. The trim logic finds the code by a binary search with a majority of 16
+decisions at each step.
+
+Every threshold error in this datasheet is at the rail and after trim, unless it is
+marked raw. Offset and noise are at the comparator input; multiply by about three for
+the rail.
+
+Block diagram
+-------------
+
+::
+
+            vrail                                          vdd
+              |                                             |
+        +-----+------+  tap (1 pF)   +-----------------+  outp  +-------------+
+        |  divider   |-------------->| comparator      |------->| out_latch   |---> flag
+        |  one-level |               | (static preamp  |------->| detectors,  |
+        |  32:1 mux  |  ref (1 pF)   |  Strong Arm)    |  outn  | reset-hold, |
+        |  + twin    |-------------->|                 |        | core check  |
+        +-----+------+               +--+----------+---+        +------+------+
+          ^   |   ^                     |          | tail              |
+    code[4:0] vss vref            clk --+    +-----+-------+           |
+          |                                  | tail_mirror |<-- ibias  |
+   +------+--------+                         +-------------+           |
+   | tarmon_trim   |<------------------------------------------------ flag
+   | search, votes |--> trim_code[4:0], trim_done
+   +---------------+<-- clk, rst_n, trim_run, code_in[4:0]
+
+The reference reaches the comparator through a twin of the tap's network (one
+always-on mux gate, a resistor of the string's own units equal to the tap's Thevenin
+resistance of about 89 kohm, and an equal capacitor), so the charge that each clock
+edge kicks into the two inputs stays common-mode as far as the two networks match.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 18 48
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vrail
+     - input
+     - 0 to 3.6 V
+     - monitored rail, top of the divider
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - core supply and ground
+   * - vref
+     - input
+     - 1.000 V
+     - reference, source impedance up to 10 kohm with 2 pF
+   * - ibias
+     - input
+     - 1 uA
+     - bias current into the pin, mirrored to the comparator's static tail
+   * - clk
+     - input
+     - core
+     - 10 MHz, 50 % duty; low is precharge, high is evaluation
+   * - rst_n
+     - input
+     - core
+     - trim logic reset, active low
+   * - trim_run
+     - input
+     - core
+     - high starts and holds the trim search
+   * - code_in[4:0]
+     - input
+     - core
+     - trim code in normal operation
+   * - flag
+     - output
+     - core
+     - high while the rail is below the threshold
+   * - trim_code[4:0], trim_done
+     - output
+     - core
+     - search result and its strobe
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - core supply vdd
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - rail vrail (healthy)
+     - 
+     - 3.30 V
+     - 3.60 V
+   * - reference vref
+     - 
+     - 1.000 V
+     - 
+   * - bias current into ibias
+     - 
+     - 1 uA
+     - 
+   * - clock frequency
+     - 
+     - 10 MHz
+     - 
+   * - flag load
+     - 
+     - 20 fF
+     - 
+
+The characteristics below are simulated at three corners: tt (typical process, 1.80 V,
+27 C, healthy rail 3.30 V), ss_cold (slow, 1.62 V, -40 C, resistors and capacitors high,
+3.15 V) and ff_hot (fast, 1.98 V, 125 C, resistors and capacitors low, 3.60 V). Every
+bench feeds the rail and core through 1 ohm, vref through 10 kohm with 2 pF, the clock
+through 50 ohm with 1 ns edges and ibias from a 1 uA source with 10 Mohm and 1 pF across
+it.
+
+Electrical characteristics
+--------------------------
+
+Figures marked CI come from ``signoff run`` in the CI run of ``.ci/run`` named in the
+README's results, on Magic's extraction of the drawn comparator and tail mirror with the
+divider and out_latch as schematics (extracted), or on the schematic leaves where the
+table says so. Figures marked model come from ``tarmon/model.py`` with parameters from
+block runs at the same corner. Limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 9 12
+
+   * - Parameter
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - threshold error after trim, 8 mismatch samples, five supply and temperature points each
+     - extracted
+     - -3.4 to +3.2 mV
+     - -3.9 to +2.1 mV
+     - -3.2 to +3.2 mV
+     - ±15 mV
+     - CI, trimmed_error
+   * - raw trip and release error at code 16 (raw)
+     - extracted
+     - +1.9, +8.1 mV
+     - -2.1, +10.1 mV
+     - +1.9, +8.1 mV
+     - ±96 mV
+     - CI, function
+   * - raw threshold at code 16, 27 C and 1.8 V (raw)
+     - extracted
+     - 3.0023 V
+     - 3.0019 V
+     - 3.0023 V
+     - 
+     - CI, model bench
+   * - trim step at the rail, mean of 31
+     - schematic divider
+     - 6.00 mV
+     - 6.08 mV
+     - 5.92 mV
+     - 5.82 to 6.18 mV
+     - CI, trim_step
+   * - flag delay after a 1 V/us fall, worst of four clock phases, with 15 mV of trimmed error
+     - extracted
+     - 243 ns
+     - 267 ns
+     - 219 ns
+     - ≤ 400 ns
+     - CI, flag_delay
+   * - power-up hold margin, healthy rail
+     - extracted
+     - 49.4 ns
+     - 46.9 ns
+     - 20.4 ns
+     - ≥ 0
+     - CI, powerup_hold
+   * - offset sigma before trim, 30 samples
+     - extracted
+     - 1.78 mV
+     - 1.77 mV
+     - 1.83 mV
+     - ≤ 4 mV
+     - CI, core offset
+   * - input noise, estimate from .noise in precharge
+     - schematic
+     - 0.19 mV
+     - 0.13 mV
+     - 0.28 mV
+     - ≤ 0.6 mV
+     - CI, noise
+   * - rail current
+     - extracted
+     - 8.27 uA
+     - 
+     - 
+     - ≤ 10 uA
+     - CI, rail_current
+   * - core current, trim logic idle and searching
+     - extracted, logic as kit cells
+     - CORE_CURRENT
+     - 
+     - 
+     - ≤ 30 uA
+     - CI, core_current
+   * - model threshold less transistors' after trim, five points
+     - model, extracted
+     - -0.63 to +0.81 mV
+     - -0.88 to +0.78 mV
+     - -1.09 to +0.39 mV
+     - ±3 mV
+     - CI, model_agreement
+   * - core check release, engage
+     - extracted mirror
+     - 1.455, 1.403 V
+     - 1.455, 1.403 V
+     - 1.457, 1.406 V
+     - 
+     - release bench
+
+Normal operation
+----------------
+
+While ``trim_run`` is low, ``code`` follows ``code_in`` and the trim logic's clock is
+gated off by the kit's clock-gate cell, so the logic draws only leakage. The threshold
+of code c is 3.000 V + (15.5 - c) x 6 mV, so the 32 levels sit half a step off the
+target and span ±93 mV, and any raw error within ±96 mV trims to within ±3 mV.
+
+During precharge (clock low) the input pair carries the mirrored static tail of 4 uA
+into its clocked resistive loads, so nodes P and Q hold an amplified copy of tap less
+reference when evaluation starts. In evaluation (clock high) the clocked tail adds the
+dynamic current and the latch regenerates. The out_latch sets ``flag`` when outp falls
+and clears it when outn falls, and holds it through precharge and through any cycle in
+which neither output makes a full decision. ``flag`` therefore changes within the
+evaluation phase of the first decision after a crossing, and the logic samples it at the
+next rising clock edge.
+
+A crossing is seen after the wait for the next evaluation, the lag of the tap network and
+the decision itself. At 1 V/us the flag delay depends on where the crossing falls in the
+clock period (``doc/flag_delay.png``).
+
+.. image:: flag_delay.png
+
+Trim procedure
+--------------
+
+The part is trimmed once, at 27 C and 1.8 V.
+
+1. Hold vrail at 2.997 V, half a step under 3.000 V, with the clock running and rst_n
+   high.
+2. Raise ``trim_run``. From the top bit, each step sets its bit on ``code``, waits 8
+   cycles for the tap to settle, counts the flag over the next 16 decisions, and keeps
+   the bit when 9 or more say that the rail is below the threshold. A tie clears it.
+3. After 120 cycles ``trim_code`` holds the result and ``trim_done`` rises. ``code``
+   keeps the result while ``trim_run`` stays high.
+4. Store ``trim_code`` and drive it on ``code_in``, then lower ``trim_run``.
+
+The flag is sampled on the rising clock edge one cycle after the decision that made it.
+Lowering ``trim_run`` clears the search state and ``trim_done`` and keeps ``trim_code``;
+the next rise starts a whole new search. A search interrupted by ``trim_run`` or by
+``rst_n`` leaves nothing behind that the next search uses.
+
+Power-up behaviour
+------------------
+
+The out_latch holds ``flag`` asserted while the core is too low for the comparator to be
+trusted. A ratio core check compares 20/29 of vdd (20/28 once released) with vref and
+releases the hold at 1.455 V of core with about 50 mV of hysteresis (``release`` bench,
+1.455 to 1.457 V over the three corners). The flag then stays asserted until the first
+valid decision. On a 10 us core ramp from 0 V, the flag is held from 0.9 V of core until
+that decision at every corner, with margins in the table above, and with a low rail it
+never falls.
+
+Trimmed population
+------------------
+
+The spread of trimmed parts comes from the model, which draws 10,000 parts a corner
+with a fixed seed (``make population``). Each part takes an input offset from a normal
+distribution with the extracted core's offset sigma at that corner (1.78, 1.77 and
+1.83 mV, from the 30-sample run of the core's offset bench in the same target), runs the
+search at 2.997 V with its 16 votes drawn from the binomial distribution that the
+comparator's noise sets, and is then read at the five supply and temperature points.
+The model's parameters come from the ``model`` bench at each corner: the divider ratio of
+every code at -40, 27 and 125 C, the bare core's offset at the five points, the noise
+estimate with the kT/C of the two 1.3 pF input networks (0.156, 0.143 and 0.172 mV at
+the input), and the raw threshold at codes 16 and 17 from a transient of the front end at
+27 C and 1.8 V. Every part carries the nominal part's drift.
+
+The table gives the mean, sigma and extremes of the threshold error in mV at each point.
+The transistor trim of 30 mismatch samples at tt (``make trim-population``, extracted
+core) is set beside the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Point
+     - model tt
+     - model ss_cold
+     - model ff_hot
+     - transistors tt, 30 samples
+   * - 1.80 V, 27 C
+     - +0.13, 1.77, -3.30 to +3.46
+     - +0.04, 1.71, -3.26 to +3.30
+     - -0.02, 1.70, -3.39 to +3.43
+     - +0.21, 1.58, -2.67 to +3.52
+   * - 1.62 V, -40 C
+     - +0.24, 1.77, -3.18 to +3.57
+     - +0.02, 1.71, -3.28 to +3.28
+     - -0.34, 1.70, -3.72 to +3.10
+     - -0.19, 1.64, -3.09 to +3.28
+   * - 1.62 V, 125 C
+     - +0.34, 1.77, -3.09 to +3.67
+     - +0.10, 1.72, -3.20 to +3.36
+     - -0.26, 1.70, -3.64 to +3.18
+     - +1.08, 1.64, -2.20 to +3.80
+   * - 1.98 V, -40 C
+     - +0.42, 1.77, -3.01 to +3.75
+     - +0.11, 1.71, -3.19 to +3.37
+     - +0.14, 1.70, -3.23 to +3.58
+     - -0.36, 1.62, -3.38 to +3.09
+   * - 1.98 V, 125 C
+     - +0.56, 1.77, -2.87 to +3.89
+     - +0.32, 1.72, -2.99 to +3.58
+     - +0.35, 1.70, -3.02 to +3.80
+     - +1.04, 1.54, -1.73 to +4.27
+
+The trimmed error is mostly the quantization of the 6 mV step, which alone gives a
+uniform spread of ±3 mV with a sigma of 1.73 mV. The model's sigma agrees with that, and
+its extremes stay within ±3.9 mV at every corner and point. The 30 transistor samples
+have a sigma of 1.54 to 1.64 mV and extremes of -3.38 and +4.27 mV. Their mean moves by
+1.4 mV between -40 and 125 C, while the model's moves by 0.1 to 0.3 mV, so the model
+misses about 1 mV of the drift over temperature. Its drift comes from the bare core's
+offset and the divider ratios only, and the kick residue enters at the trim point alone.
+The same shortfall shows in the ``model_agreement`` row, which stays within ±1.1 mV.
+
+The model row takes its raw threshold from the front end rather than from the bare core,
+because the kick residue of the two input networks moves the threshold by about 6.5 mV at
+the rail at tt (3.0023 V from the front end against 2.9958 V from the bare core's offset of
+-0.27 mV). With the bare core's offset in its place (``make model-bare``), the model picks
+code 15 where the transistors trim to code 16. Its post-trim threshold is then still
+within -1.16 to +0.28 mV of theirs, because the miss is close to one whole step
+(6.14 mV) and folds back into the window. A miss half a step long would have left the
+neighbouring code about 6 mV away.
+
+
+.. image:: trimmed_threshold.png
+
+.. image:: population.png
+
+Comparison with a conventional Strong Arm
+-----------------------------------------
+
+COMPARISON_SECTION
+
+Layout
+------
+
+The drawn core is the comparator (22.4 by 73.8 um, 1654 um2) and the tail mirror (45.2
+by 22.9 um, 1034 um2), placed by ``layout/core.tcl`` from the kit's device generators.
+The input pair is eight fingers in two rows, ABBA over BAAB, with tied-off end dummies;
+the load resistors are interdigitated strips with end dummies; the capacitor between P
+and Q is two anti-parallel MIMs. DRC (the kit's KLayout deck and Magic's full rules),
+LVS in netgen and extraction pass. The divider, the out_latch and the trim logic are not
+drawn.
+
+.. image:: core_layout.png
+
+Limitations
+-----------
+
+LIMITATIONS_SECTION
