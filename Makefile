@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 KIT_VERILOG = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
-CELLS = divider comparator tail_mirror out_latch
+CELLS = divider comparator tail_mirror out_latch strongarm_plain
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 DRAWN = comparator tail_mirror
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners model-bare population trim-population clean
+.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison clean
 
 all: netlists monitor
 
@@ -150,6 +150,20 @@ trim-population: build/population/trim.txt
 build/population/trim.txt: netlists layout
 	@mkdir -p build/population
 	signoff sim signoff/tarmon.toml trim --corner tt --samples 30 -j 4 --out build/population/trim > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# the comparator beside a conventional strong arm of the same sizes, both on their schematics
+COMPARISON_BENCHES = offset offset_plain noise_decision noise_decision_plain noise comparator_step plain_step
+
+comparison: $(COMPARISON_BENCHES:%=build/comparison/%.txt)
+	$(PYTHON) -m tarmon.comparison build/comparison > build/comparison/summary.md
+	@cat build/comparison/summary.md
+
+build/comparison/offset.txt build/comparison/offset_plain.txt: SAMPLES = --samples 30
+
+$(COMPARISON_BENCHES:%=build/comparison/%.txt): build/comparison/%.txt: netlists
+	@mkdir -p build/comparison
+	signoff sim signoff/tarmon.toml $* --schematic --corner tt,ss_cold,ff_hot $(SAMPLES) -j 3 --out build/comparison/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 clean:

@@ -406,3 +406,108 @@ Wiring capacitances in this table are totals from ``signoff extract signoff/core
 The comparator is 22.4 by 73.8 um (1654 um2), the tail mirror 45.2 by 22.9 um
 (1034 um2). DRC in the kit's KLayout deck and Magic's full rules, LVS and PEX pass in
 ``signoff run signoff/core.toml``.
+
+Comparison with a conventional Strong Arm
+-----------------------------------------
+
+``xschem/strongarm_plain.sch`` is the comparator without its preamplifier. It has the
+same input pair, latch, reset devices, clocked tail M7 and clock buffer at the same sizes,
+and minimum PMOS switches precharge P and Q to the core. The static tail, R1, R2, C1A and
+C1B are left out. Its tail pin is the pair's common source, and
+``spice/tarmon_core_plain.spice`` leaves it open while the tail mirror stays in place to
+bias the out_latch. ``make comparison`` runs both cells on their schematics at tt, ss_cold
+and ff_hot into ``build/comparison/`` and writes ``summary.md``. It took 44 CPU-minutes
+and 15 minutes of wall time with three simulations in parallel, about 3 CPU-minutes for
+each corner of each offset and noise bench.
+
+The offset of both cells comes from the same input bisection over 30 fixed-seed samples
+(``offset`` and ``offset_plain``, ``tarmon/offset.py --core``). The ``noise`` row's
+``.noise`` needs current in the pair during precharge and does not apply to the
+conventional cell, so both cells are compared on a transient estimate of the noise at the
+decision (``noise_decision`` and ``noise_decision_plain``, ``tarmon/decision_noise.py``).
+Every transistor and poly resistor of the cell gets a current source across its channel or
+body. Its density is the device's white drain noise in the kit's ``.noise`` model at 1 GHz,
+taken at the device's bias along the noiseless trajectory with the inputs balanced, and
+flicker noise is left out. Its waveform is seeded Gaussian noise held for 1 ns in the
+precharge and for 20 ps from 0.5 ns before the clock edge. Each of 200 runs is one
+decision from the operating point with the inputs balanced. The spread of outp - outn over
+the runs, divided by the noiseless gain from the input to outp - outn, is the estimate at
+the instant that gain reaches 100. Read at gains of 30 and 300 instead, it moves by at
+most 8 %, and its standard error from 200 runs is 5 %.
+
+The sources were checked in three ways. On an RC they give kT/C within 1 % (4000 runs,
+and the unit test with 1000). In the comparator at tt they hold 1.70 mV on P - Q at the
+clock edge, where ``.noise`` at P - Q gives 1.80 mV from 1 MHz to 10 GHz. A gain taken
+for each run from a pair of runs at +-0.2 mV with the same seed changes the estimate by
+less than 2 % (60 seeds at tt), so the timing jitter that the sources add does not bias
+the fixed gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (schematic)
+     - Comparator
+     - Conventional
+     - Ratio
+     - Paper's ratio
+   * - offset sigma, 30 samples, tt
+     - 1.53 mV
+     - 1.96 mV
+     - 0.78
+     - 0.66
+   * - offset sigma, 30 samples, ss_cold
+     - 1.50 mV
+     - 1.96 mV
+     - 0.76
+     -
+   * - offset sigma, 30 samples, ff_hot
+     - 1.63 mV
+     - 1.97 mV
+     - 0.83
+     -
+   * - noise at the decision, transient estimate, tt
+     - 0.203 mV
+     - 0.405 mV
+     - 0.50
+     - 0.72
+   * - noise at the decision, transient estimate, ss_cold
+     - 0.146 mV
+     - 0.343 mV
+     - 0.43
+     -
+   * - noise at the decision, transient estimate, ff_hot
+     - 0.287 mV
+     - 0.583 mV
+     - 0.49
+     -
+   * - decision delay at 1 mV, tt, ss_cold, ff_hot
+     - 0.99, 1.19, 0.94 ns
+     - 1.10, 1.35, 0.99 ns
+     - 0.90, 0.88, 0.95
+     - 1.01
+   * - comparator current at 10 MHz, tt, ss_cold, ff_hot
+     - 5.76, 5.35, 6.65 uA
+     - 3.47, 3.10, 4.36 uA
+     - 1.66, 1.73, 1.53
+     -
+
+The paper reports an improvement of 33.8 % in offset sigma (8.09 against 5.36 mV) and
+28.5 % in noise, post-layout in 55 nm at 1 V and 2 GHz, with both comparators sized for
+equal delay. The conditions here differ: SKY130 at 1.8 V, a 10 MHz clock that leaves 50 ns
+for preamplification, a conventional cell that keeps the comparator's sizes and so decides
+later, schematics, and 30 samples. The ratio of two sigmas from 30 samples each lies
+within a factor of 0.73 to 1.36 of its true value at 90 % confidence, so the offset ratios
+above (0.76 to 0.83) resolve neither a difference from the paper nor an improvement at
+all. The three corners use the same seeds and do not confirm one another. Both cells share
+the input pair, sized for 1.5 mV, which limits what the preamplifier can remove from the
+offset. The noise improvement is larger here than in the paper. The paper's P - Q reached
+about 2.4 times the input in 250 ps of preamplification, while the static gain here is 9.8
+at tt (``noise`` bench). For reference, the ``noise`` row's ``.noise`` estimate of the
+comparator is 0.187, 0.128 and 0.280 mV at the three corners.
+
+In the conventional cell P and Q rise above the core for about 0.3 ns after the clock
+edge, to 2.68, 2.40 and 2.82 V at tt, ss_cold and ff_hot (``plain_step``). This points to
+the channel charge that the 27 um2 pair, off during precharge, draws through its drains as
+it turns on. In the comparator P and Q start from about 1.3 V and stay below the core
+(1.76 V at most at tt, ``comparator_step`` at 10 mV).

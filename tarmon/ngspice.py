@@ -64,6 +64,9 @@ class Ngspice:
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self._callbacks = (
             _SEND_CHAR(self._on_char),
             _SEND_STAT(lambda *args: 0),
@@ -120,6 +123,17 @@ class Ngspice:
             raise SimulationError(f"no vector {name}")
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.realdata, shape=(length,)).copy()
+
+    def vector_names(self):
+        """Names of the vectors in the current plot."""
+        plot = self._lib.ngSpice_CurPlot()
+        names = self._lib.ngSpice_AllVecs(plot)
+        found = []
+        index = 0
+        while names and names[index]:
+            found.append(names[index].decode())
+            index += 1
+        return found
 
     def tran(self, step, stop, vectors):
         """Run a transient (times in seconds) and return its time axis and the named vectors."""

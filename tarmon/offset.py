@@ -1,5 +1,6 @@
 """Input-referred offset of the comparator core by input bisection."""
 
+import argparse
 import math
 import os
 import sys
@@ -143,9 +144,9 @@ def header_lines():
     return lines
 
 
-def bench_lines(vdd):
+def bench_lines(vdd, core="tarmon_core"):
     return [
-        f".include {ROOT}/spice/tarmon_core.spice",
+        f".include {ROOT}/spice/{core}.spice",
         f"vsupply supply 0 dc {vdd}",
         "rsupply supply core 1",
         f"vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
@@ -160,20 +161,24 @@ def bench_lines(vdd):
         "rinp inp_source inp 1k",
         f"vinn inn_source 0 dc {design.VREF_V}",
         "rinn inn_source inn 1k",
-        "xcore core 0 clk inp inn ibias outp outn aux tarmon_core",
+        f"xcore core 0 clk inp inn ibias outp outn aux {core}",
         "xlatch core 0 outp outn vref aux flag out_latch",
         "cflag flag 0 20f",
     ]
 
 
 def main():
+    parser = argparse.ArgumentParser(description="comparator offset by input bisection")
+    parser.add_argument("--core", default="tarmon_core",
+                        help="core subcircuit, with its file spice/CORE.spice (default tarmon_core)")
+    core = parser.parse_args().core
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     log = open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "offset.log"), "w")
     try:
         ng = Ngspice(log=log)
         for line in SETUP:
             ng.command(line)
-        ng.circuit(["* comparator offset by input bisection"] + header_lines() + bench_lines(vdd))
+        ng.circuit(["* comparator offset by input bisection"] + header_lines() + bench_lines(vdd, core))
 
         def apply(difference):
             ng.command(f"alter vinp dc={design.VREF_V + difference / 2:.9f}")

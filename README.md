@@ -53,6 +53,7 @@ Every planted fault is caught in the same run: trim steps sized for 5 mV fail tr
 | `make residue-mismatch` | the 32-code residue bench with 8 mismatch samples at tt and ss_cold |
 | `make offset-corners` | the offset bench on the schematic core, 30 samples at the three corners |
 | `make rtl` | the trim logic's cocotb bench around the model and its reset test, as the `rtl` bench runs them |
+| `make comparison` | the comparator beside the conventional Strong Arm `strongarm_plain` (offset over 30 samples, noise, delay and current at the three corners, schematic) into `build/comparison/`, with `summary.md` |
 | `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## Threshold reads
