@@ -378,7 +378,55 @@ neighbouring code about 6 mV away.
 Comparison with a conventional Strong Arm
 -----------------------------------------
 
-COMPARISON_SECTION
+The comparator's input pair works as a static preamplifier during precharge, as in "An
+Improved Strong Arm Comparator With Integrated Static Preamplifier". To see what this
+buys here, the offset and noise benches were run on a conventional Strong Arm of the same
+input pair, latch, reset devices, clocked tail and sizes, without the static tail and the
+resistive loads (``xschem/strongarm_plain.sch``, ``make comparison``, schematic, 30
+samples for offset). The ``noise`` row's ``.noise`` needs current in the pair during
+precharge, so both cells are compared on a transient estimate of the noise at the
+decision, in which every device carries a seeded source of its own thermal noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure (schematic, make comparison)
+     - This comparator
+     - Conventional
+     - Ratio
+     - Paper's ratio
+   * - offset sigma, tt, ss_cold, ff_hot
+     - 1.53, 1.50, 1.63 mV
+     - 1.96, 1.96, 1.97 mV
+     - 0.78, 0.76, 0.83
+     - 0.66
+   * - noise at the decision, transient estimate, tt, ss_cold, ff_hot
+     - 0.203, 0.146, 0.287 mV
+     - 0.405, 0.343, 0.583 mV
+     - 0.50, 0.43, 0.49
+     - 0.72
+   * - decision delay at 1 mV, tt, ss_cold, ff_hot
+     - 0.99, 1.19, 0.94 ns
+     - 1.10, 1.35, 0.99 ns
+     - 0.90, 0.88, 0.95
+     - 1.01
+   * - comparator current at 10 MHz, tt, ss_cold, ff_hot
+     - 5.76, 5.35, 6.65 uA
+     - 3.47, 3.10, 4.36 uA
+     - 1.66, 1.73, 1.53
+     - 
+
+The paper reports 33.8 % less offset sigma and 28.5 % less noise than its conventional
+Strong Arm, post-layout in 55 nm at 1 V and 2 GHz with both sized for equal delay. Here
+the noise estimate halves, which is more than the paper's improvement, because the 50 ns
+of precharge at 10 MHz let the static gain reach about 10 where the paper's P - Q reached
+about 2.4 times the input. The offset sigma falls by 17 to 24 %. Both cells share the
+input pair, which is sized for 1.5 mV and dominates the offset, and the ratio of two
+sigmas from 30 samples each is known only to within a factor of 0.73 to 1.36 at 90 %
+confidence, so these runs do not resolve the offset improvement from none. The static
+tail costs about 2.3 uA of core current. The design review has the method and its
+checks.
 
 Layout
 ------

@@ -155,15 +155,21 @@ apply; the core check's behaviour with no bias current is in R1.
        boundary misses by 5.6 mV.
      - The model takes its raw threshold and step from a front-end transient and prints
        both codes.
-     - ``model_agreement`` row.
-     - Not built yet (pending).
+     - ``model_agreement`` row at every corner, and once with the bare core's offset.
+     - ``model`` bench (``signoff run``): the model less the transistors after trim,
+       five points each, -0.63 to +0.81 mV at tt, -0.88 to +0.78 mV at ss_cold and -1.09
+       to +0.39 mV at ff_hot; both trim the nominal part to code 16. With the bare core's
+       offset (``make model-bare``, tt) the raw threshold at code 16 is 2.9958 V where the
+       front end gives 3.0023 V, and the model picks code 15 where the transistors pick
+       16. Its threshold still lands -1.16 to +0.28 mV from theirs, because its 6.5 mV
+       miss is close to one whole step (6.14 mV) and folds back. Extracted core.
    * - R13
      - moderate
      - Hysteresis as a code offset runs out of codes near code 0.
      - Hysteresis, when it comes, shorts a bottom segment of the string while the flag is
        asserted.
      - Model and RTL test over codes 0 to 31.
-     - Not built yet (pending).
+     - Not built; hysteresis is later work and stays in ``signoff/pending``.
    * - S1
      - moderate
      - After a finished search, trim_run falls while the logic's clock is gated, so no
