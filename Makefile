@@ -14,14 +14,19 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 SCHEMATIC_COPIES = $(DRAWN:%=build/xschem/%_schematic.spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FLOW_INPUTS = rtl/tarmon_trim.sv flow/config.mk flow/tarmon_trim.sdc flow/post_cts.tcl flow/run.py
+LOGIC_PORTS = clk rst_n trim_run flag 'code_in[4:0]' 'code[4:0]' 'trim_code[4:0]' trim_done
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists layout plot generated monitor test unit rtl-test rtl signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison clean
+.PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison clean
 
 all: netlists monitor
 
 netlists: $(NETLISTS) $(SCHEMATIC_COPIES)
+
+# the routed trim logic in kit cells, for the current bench
+logic: build/logic/tarmon_trim.spice
 
 # the drawn leaves under another name, for the noise row that stays on the schematic
 build/xschem/%_schematic.spice: build/xschem/%.spice
@@ -32,6 +37,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# trim logic in kit cells for the current bench, from the routed netlist of the flow and its wire loads
+build/logic/tarmon_trim.spice: build/logic/tarmon_trim.v build/logic/tarmon_trim.spef tarmon/verilog_to_spice.py
+	$(PYTHON) -m tarmon.verilog_to_spice $< $@ --spef build/logic/tarmon_trim.spef --ports $(LOGIC_PORTS)
+
+# copied out of build/flow, which every flow run empties first
+build/logic/tarmon_trim.v build/logic/tarmon_trim.spef &: $(FLOW_INPUTS)
+	$(PYTHON) flow/run.py
+	@mkdir -p build/logic
+	cp build/flow/results/sky130hd/tarmon_trim/base/6_final.v build/logic/tarmon_trim.v
+	cp build/flow/results/sky130hd/tarmon_trim/base/6_final.spef build/logic/tarmon_trim.spef
+
+flow:
+	$(PYTHON) flow/run.py
 
 layout: $(LAYOUTS)
 
@@ -54,7 +73,7 @@ generated:
 monitor: netlists
 	signoff sim signoff/tarmon.toml monitor --corner tt
 
-test: netlists layout unit rtl-test signoff
+test: netlists layout logic unit rtl-test gate-test signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -72,7 +91,15 @@ rtl:
 	$(PYTHON) -m tarmon.rtl | tee build/rtl/rtl.txt
 	@grep -q '^failures = 0$$' build/rtl/rtl.txt && grep -q '^unknown_outputs = 0$$' build/rtl/rtl.txt
 
-signoff: netlists layout generated
+# the same bench on the routed netlist that the current bench simulates
+gate-test: build/logic/tarmon_trim.v
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s tarmon_trim_tb -o build/rtl/tarmon_trim_gate_tb.vvp \
+		tests/rtl/tarmon_trim_tb.sv build/logic/tarmon_trim.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/rtl/tarmon_trim_gate_tb.vvp | tee build/rtl/tarmon_trim_gate_tb.log
+	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_gate_tb.log
+
+signoff: netlists layout logic generated
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 design: $(DESIGN_BENCHES:%=build/design/%.txt)

@@ -40,11 +40,43 @@ The rows trim_step, latch_hold and chatter_far are the design's own. In `signoff
 
 Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, and an input-pair drain wired to the wrong track fails LVS of the comparator. The model and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
 
+## Flow and the logic in the current bench
+
+The trim logic is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, configured in `flow/`. Yosys reads `rtl/tarmon_trim.sv` through read_slang, and the kit's clock-gate cell `sky130_fd_sc_hd__dlclkp_1` from the RTL is kept through the flow, so the logic's clock stops while trim_run and its registered copy are low. The flow repairs timing at two corners, slow (`sky130_fd_sc_hd__ss_n40C_1v60`) and fast (`sky130_fd_sc_hd__ff_n40C_1v95`), with a hold margin of 0.1 ns and a setup margin of 0.2 ns. Timing is repaired once more after the clock tree is built, with the SDC read again, so that port budgets count from the registers' mean clock arrival. The tree may use only clkbuf_2 and clkbuf_4, because the default tree of clkbuf_16 made the search draw 16.5 µA from the core, against 14.6 µA with clkbuf_4 (both without wire loads).
+
+`flow/run.py` runs the flow into `build/flow/`, which it empties first, and then times the routed netlist with its extracted parasitics in OpenROAD at both corners. It prints the routing violations left after detailed routing (`violations`) and the worst of the four slacks (`worst_slack_ns`), with the four slacks beside them. It fails when the flow fails, when a report is missing, when the violation count of `5_route_drc.rpt` differs from the router's metrics, when check_setup finds an unconstrained path, or when the clock gate is missing from the netlist. Slacks are rounded down to the picosecond.
+
+| Constraint (`flow/tarmon_trim.sdc`) | Value |
+|---|---|
+| clk | 100 ns, uncertainty 0.25 ns setup and 0.05 ns hold |
+| derate | 0.95 early and 1.05 late, on cells and nets |
+| rst_n, trim_run, code_in input delay | 1 ns min, 20 ns max |
+| flag input delay | 2 ns min, 50 ns max, since the flag moves while the comparator evaluates |
+| output delay | 0 ns min, 20 ns max |
+| input driver, output load | sky130_fd_sc_hd__buf_2, 20 fF |
+
+Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`).
+
+The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 20 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 3.15 µs, five cycles into a search that starts at the clock edge at 2.65 µs. The worse of each pair is judged. The bench runs at reltol 1e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
+
+The figures below were measured on this machine with `signoff sim signoff/tarmon.toml flow --corner tt` and `signoff sim signoff/tarmon.toml current --corner tt`. They are not from a CI run, and the rail_current and core_current rows of the table above were simulated without the logic.
+
+| Figure | Limit | Result |
+|---|---|---|
+| flow_violations | 0 | 0 |
+| flow_slack (worst of the four below) | ≥ 0 ns | 0.257 ns |
+| setup slack, slow and fast | – | 45.192 ns, 48.563 ns |
+| hold slack, slow and fast | – | 0.545 ns, 0.257 ns |
+| rail_current (worse of idle and search) | ≤ 10 µA | 8.27 µA (idle) |
+| core_current (worse of idle and search) | ≤ 30 µA | 15.40 µA (search) |
+| core current, trim_run low | – | 9.68 µA |
+| core current, search | – | 15.40 µA |
+
 ## Use
 
-    make          # netlists from the schematics, then the monitor bench at tt
+    make          # netlists from the schematics and the logic's flow, then the monitor bench at tt
     make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
-    make test     # unit tests, the RTL test and signoff run on every configuration in signoff/
+    make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/
 
 | Target | Runs |
 |---|---|
@@ -55,6 +87,8 @@ Every planted fault is caught in the same run: trim steps sized for 5 mV fail tr
 | `make rtl` | the trim logic's cocotb bench around the model and its reset test, as the `rtl` bench runs them |
 | `make comparison` | the comparator beside the conventional Strong Arm `strongarm_plain` (offset over 30 samples, noise, delay and current at the three corners, schematic) into `build/comparison/`, with `summary.md` |
 | `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make flow` | the OpenROAD flow on the trim logic into `build/flow/`, with its violations and slacks |
+| `make gate-test` | the RTL test bench on the routed netlist of the logic |
 
 ## Threshold reads
 
@@ -104,18 +138,19 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | monitor | 1 | 2.2 min |
 | falling | 1 | 2.4 min |
 | powerup | 1 | 1.3 min |
-| current | 1 | 0.5 min |
+| current (with the logic) | 1 | 8.7 min |
 | noise | 1 | 0.1 min |
 | chatter | 1 | 3.1 min |
 | offset | 30 samples | 4.9 min |
 | trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
 | rtl | 1 | 0.2 min |
+| flow (command, no corners) | 1 | 1.6 min |
 
 The CI run kept in `doc/ci_output.txt` (commit d1445b0, on a clean clone) took 23.0 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes. The two CI runs before it took 22.1 and 23.4 minutes.
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -125,8 +160,9 @@ The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 
 | `layout/` | `core.tcl`, the Magic script of the drawn comparator and tail mirror |
 | `spice/` | the core (`tarmon_core`) and the macro (`tarmon`) above the leaves |
 | `rtl/` | `tarmon_trim.sv`, the trim search |
+| `flow/` | the OpenROAD-flow-scripts configuration of the trim logic (`config.mk`, `tarmon_trim.sdc`, `post_cts.tcl`) and `run.py`, which runs it and reads its reports |
 | `benches/` | ngspice decks of the rows and the design benches; `crossings.toml`, the crossing corners for `make crossings` |
-| `tarmon/` | Python: offset and threshold bisection, the trim bench, waveform measurements |
+| `tarmon/` | Python: offset and threshold bisection, the trim bench, waveform measurements, the gate-level netlist converter |
 | `tests/` | unit tests, the RTL test, `faults/` (planted faults), `cases/` and `fixtures/` |
 | `signoff/` | the macro's and the drawn core's configurations, the lock's copy and `pending` |
 | `doc/` | design review, failure notes, the layout plot and its script |
