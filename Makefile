@@ -73,7 +73,13 @@ generated:
 monitor: netlists
 	signoff sim signoff/tarmon.toml monitor --corner tt
 
-test: netlists layout logic unit rtl-test gate-test signoff
+# the flow for the logic runs beside the schematics and the layout, and the two
+# configurations beside each other, to keep CI inside its half hour
+test:
+	$(MAKE) netlists generated
+	$(MAKE) -j 2 layout logic
+	$(MAKE) unit rtl-test gate-test
+	$(MAKE) signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -100,7 +106,17 @@ gate-test: build/logic/tarmon_trim.v
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_gate_tb.log
 
 signoff: netlists layout logic generated
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/runs
+	@rm -f build/runs/*.status
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/runs/$$name.log; \
+		test "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 design: $(DESIGN_BENCHES:%=build/design/%.txt)
 

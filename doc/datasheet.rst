@@ -225,7 +225,7 @@ block runs at the same corner. Limits are the specification's.
      - CI, rail_current
    * - core current, trim logic idle and searching
      - extracted, logic as kit cells
-     - CORE_CURRENT
+     - 9.68, 15.40 uA
      - 
      - 
      - ≤ 30 uA
@@ -243,7 +243,22 @@ block runs at the same corner. Limits are the specification's.
      - 1.455, 1.403 V
      - 1.457, 1.406 V
      - 
-     - release bench
+     - release bench, make design
+   * - trim logic after place and route, setup and hold slack at the kit's slow and fast
+       Liberty with 5 % derate, routing violations
+     - routed
+     - 45.192, 0.257 ns, 0
+     - 
+     - 
+     - ≥ 0 ns, 0
+     - CI, flow_slack, flow_violations
+   * - trim logic against the model, mismatches; outputs unknown after reset
+     - RTL
+     - 0; 0
+     - 
+     - 
+     - 0; 0
+     - CI, logic_bench, logic_reset
 
 Normal operation
 ----------------
@@ -444,4 +459,25 @@ drawn.
 Limitations
 -----------
 
-LIMITATIONS_SECTION
+The monitor has one falling threshold. Hysteresis, a rising threshold that shorts a
+bottom segment of the string while ``flag`` is asserted, is not built yet. Until it is,
+a rail held within about 1 mV below the trip can make ``flag`` alternate (1, 1 and 4
+edges in 50 cycles at tt, ss_cold and ff_hot in the chatter bench, extracted core, CI),
+although no flag event was seen with the rail 3 or 10 mV from the trip.
+
+The offset row is measured on the extracted comparator and tail mirror with the
+out_latch schematic as its load, and stands open in signoff for that reason. The
+divider, the out_latch and the trim logic are not drawn. The noise figures are estimates,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The model's drift over temperature comes from the bare core and the divider ratios, and
+misses about 1 mV of the transistors' drift between -40 and 125 C. Its population gives
+every part the nominal part's drift.
+
+In the current bench the trim logic is the routed netlist in the kit's standard-cell
+subcircuits with the extracted wire capacitance of each net. The cells' own netlists
+carry no junction areas or internal wiring, so the current while searching is a low
+estimate.
+
+When ``trim_run`` rises, ``code`` shows ``trim_code`` until the first clock edge of the
+search, for up to one period. The 8 settling cycles of the first step cover it.
