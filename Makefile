@@ -19,7 +19,7 @@ LOGIC_PORTS = clk rst_n trim_run flag 'code_in[4:0]' 'code[4:0]' 'trim_code[4:0]
 CORNERS = tt ss_cold ff_hot
 DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
 
-.PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison clean
+.PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison datasheet-plots clean
 
 all: netlists monitor
 
@@ -58,6 +58,14 @@ $(LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; exit 1; }; done
+
+# datasheet curves from a signoff run of tarmon.toml and from make population
+RUN ?= build/signoff/tarmon
+RUN_LABEL ?= signoff run signoff/tarmon.toml
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py --run $(RUN) --run-label "$(RUN_LABEL)" --population build/population \
+		--population-label "make population, model; make trim-population, transistors" --out doc
 
 # layout plot for the docs
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

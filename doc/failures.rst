@@ -159,3 +159,44 @@ Unknown levels from the input bridges
    kit's clock-gate model took the clock's edge into the unknown as a rising edge, so the
    search started one cycle early. The bridges now switch at half the core with no
    unknown band.
+
+Model, logic and flow
+---------------------
+
+Kit flip-flops lose their state in the current bench
+   With the routed logic in the kit's standard-cell subcircuits, the search counter
+   jumped from 3 to 1 at a clock edge at ngspice's default reltol of 1e-3, at every
+   largest step tried (1, 5 and 10 ns), with both matrix solvers and with gear
+   integration. Adding 0.1 fF to every node did not help. At reltol 1e-4 the registers
+   hold, so the current bench runs there, and it checks the code bus at three instants
+   (16, 16 and then 8 in the search) and prints no current if any of them is wrong
+   (``signoff sim signoff/tarmon.toml current``, tt).
+
+Clock tree of large buffers
+   The flow's default clock tree of clkbuf_16 cells made the search draw 16.5 uA from the
+   core against 14.6 uA with clkbuf_2 and clkbuf_4, both without wire loads, for a
+   26-register tree at 10 MHz. The tree is limited to the two small buffers
+   (``current`` at tt).
+
+Repeated values dropped from a table of figures
+   The first population script read each trim sample's five errors from signoff's
+   ``values.csv``, which lists a value that repeats within one sample only once, so five
+   of the 30 samples of ``make trim-population`` came with four values and the points
+   were taken in the wrong order. The script and the datasheet plots now read each
+   sample's own output, and refuse a sample that does not hold all five points.
+
+Model short of the drift over temperature
+   The model takes its drift from the bare core's offset at the five points and the
+   divider ratios at -40, 27 and 125 C, and places the nominal part 0.6 to 1.1 mV low at
+   125 C and up to 0.8 mV high at -40 C against the transistor trim (``model`` bench at
+   the three corners, extracted core). The 30-sample transistor trim shows the same drift
+   in its mean, 1.4 mV from -40 to 125 C, where the model's mean moves by 0.1 to 0.3 mV.
+   The kick residue is taken at the trim point only. The row is met with that error in
+   it, and the datasheet states it.
+
+Flow under a parallel make
+   The first CI run on a clean clone failed after 2 s: ``make -j 2 layout logic`` handed
+   its job server to the flow's own make through the environment, and the flow's stages
+   ran side by side and lost a floorplan file ("No rule to make target
+   2_1_floorplan.sdc"). ``flow/run.py`` now starts the flow without the parent make's
+   flags.

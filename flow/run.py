@@ -47,8 +47,11 @@ def fail(message):
 
 
 def run(command, log):
+    # a parallel make above would hand its job server to the flow's make, whose stages
+    # are not safe to run side by side
+    environment = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as output:
-        status = subprocess.run(command, cwd=WORK, stdout=output, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT).returncode
     if status:
         tail = Path(log).read_text().splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
