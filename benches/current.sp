@@ -38,8 +38,9 @@ xlogic clk rst_n trim_run flag code_in4 code_in3 code_in2 code_in1 code_in0
 xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon
 cflag flag 0 20f
 
-* at the default reltol of 1e-3 the kit's flip-flops were seen to lose their state at clock edges
-.options reltol=1e-4
+* at the default reltol of 1e-3 the kit's flip-flops were seen to lose their state at clock
+* edges. 3e-4 holds them, and moves the currents by under 0.5 % from 1e-4 for a third less CPU.
+.options reltol=3e-4
 
 .save i(vrail) i(vsupply) i(vclock) v(core) v(flag) v(trim_run) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control

@@ -434,9 +434,9 @@ decision, in which every device carries a seeded source of its own thermal noise
 
 The paper reports 33.8 % less offset sigma and 28.5 % less noise than its conventional
 Strong Arm, post-layout in 55 nm at 1 V and 2 GHz with both sized for equal delay. Here
-the noise estimate halves, which is more than the paper's improvement, because the 50 ns
-of precharge at 10 MHz let the static gain reach about 10 where the paper's P - Q reached
-about 2.4 times the input. The offset sigma falls by 17 to 24 %. Both cells share the
+the noise estimate halves, more than the paper's improvement. The 50 ns of precharge at
+10 MHz let the static gain reach 9.8 at tt (``noise`` bench), where the paper's P - Q
+reached about 2.4 times the input. The offset sigma falls by 17 to 24 %. Both cells share the
 input pair, which is sized for 1.5 mV and dominates the offset, and the ratio of two
 sigmas from 30 samples each is known only to within a factor of 0.73 to 1.36 at 90 %
 confidence, so these runs do not resolve the offset improvement from none. The static

@@ -168,9 +168,18 @@ Kit flip-flops lose their state in the current bench
    jumped from 3 to 1 at a clock edge at ngspice's default reltol of 1e-3, at every
    largest step tried (1, 5 and 10 ns), with both matrix solvers and with gear
    integration. Adding 0.1 fF to every node did not help. At reltol 1e-4 the registers
-   hold, so the current bench runs there, and it checks the code bus at three instants
-   (16, 16 and then 8 in the search) and prints no current if any of them is wrong
-   (``signoff sim signoff/tarmon.toml current``, tt).
+   hold, and the bench checks the code bus at three instants (16, 16 and then 8 in the
+   search) and prints no current if any of them is wrong (``signoff sim
+   signoff/tarmon.toml current``, tt).
+
+Current bench at the end of CI
+   The first green CI run on a clean clone took 30.2 minutes, over the half hour that CI
+   aims at. The signoff runs its rows in the order of the specification, so the current
+   bench, 9.6 minutes long at reltol 1e-4, started only after the trim samples and ended
+   3 minutes after every other bench. At reltol 3e-4 the registers still hold, the core
+   current moves from 9.68 and 15.40 uA to 9.72 and 15.47 uA, and the bench takes 6.4 in
+   place of 9.3 CPU minutes (``signoff sim``, tt, each run alone). With reltol 1e-3 and
+   trtol 1 it took 8.1 minutes.
 
 Clock tree of large buffers
    The flow's default clock tree of clkbuf_16 cells made the search draw 16.5 uA from the

@@ -18,7 +18,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice by `signoff run` in the CI run of `.ci/run` on a clean clone of commit d1445b0, whose output is kept in `doc/ci_output.txt`. Both configurations ended in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit CI_COMMIT, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -30,15 +30,27 @@ Every figure below was simulated in ngspice by `signoff run` in the CI run of `.
 | offset_sigma_extracted: 30 samples, `signoff/core.toml` | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
 | noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
-| rail_current | extracted | ≤ 10 µA | 8.27 µA | – | – |
-| core_current | extracted | ≤ 30 µA | 9.61 µA | – | – |
+| rail_current: worse of trim_run low and searching | extracted | ≤ 10 µA | 8.27 µA | – | – |
+| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.40 µA (9.68 µA with trim_run low) | – | – |
+| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.63 to +0.81 mV | −0.88 to +0.78 mV | −1.09 to +0.39 mV |
+| trim code of the nominal part, model and transistors | model, extracted | – | 16, 16 | 16, 16 | 16, 16 |
+| logic_bench: mismatches against the model, 356 parts, 427 searches | RTL | 0 | 0 | – | – |
+| logic_reset: outputs unknown after reset | RTL | 0 | 0 | – | – |
+| flow_violations: routing violations | routed | 0 | 0 | – | – |
+| flow_slack: worst setup or hold slack, slow and fast Liberty, 5 % derate | routed | ≥ 0 ns | 0.257 ns | – | – |
 | trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.08 mV | 5.92 mV |
 | latch_hold: flag movement in non-deciding cycles | extracted mirror | ≤ 50 mV | 0.00 mV | 0.05 mV | 0.12 mV |
 | chatter_far: flag events 3 and 10 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 
-The rows trim_step, latch_hold and chatter_far are the design's own. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, because the offset bench's load, the out_latch, is never drawn, so the row stands in `signoff/pending` with a `tool:` reason and the figures above. The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. With the rail 1 mV below the settled trip the chatter bench still sees 1, 1 and 4 flag edges in 50 cycles at tt, ss_cold and ff_hot (listed in `signoff/pending`).
+The rows trim_step, latch_hold and chatter_far are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, because the offset bench's load, the out_latch, is never drawn, so the row stands in `signoff/pending` with a `tool:` reason and the figures above. The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. With the rail 1 mV below the settled trip the chatter bench still sees 1, 1 and 4 flag edges in 50 cycles at tt, ss_cold and ff_hot (listed in `signoff/pending` with hysteresis, which is later work).
 
-Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, and an input-pair drain wired to the wrong track fails LVS of the comparator. The model and the flow are not built yet, and stand in `signoff/pending` with every other open item; CI prints the list. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
+Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, a tie that keeps the bit in the trim logic fails logic_bench, and an input-pair drain wired to the wrong track fails LVS of the comparator. CI prints `signoff/pending`. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
+
+## Model
+
+`tarmon/model.py` places the falling threshold of code c at the rail from the divider's tap ratio k(c, T), the reference and the effective input offset. At the trim point (27 °C, 1.8 V) it takes the raw threshold of code 16 and its step to code 17 from a front-end transient (divider, twin, comparator, latch and the bench's vref network), so the kick residue of the two input networks is in it, and it spaces the other codes by the ratios. Away from the trim point the threshold moves with k(c, T) and with the bare core's offset drift at each supply and temperature point. The comparator's noise, with the kT/C of the two input networks, sets the chance that a decision asserts at a given distance from the trip, and the binomial tail of 9 or more of 16 sets the chance that a bit is kept. The search is the logic's own: 24 decisions a bit, of which the first 8 settle and are not counted.
+
+The `model` bench (`tarmon/model_bench.py`) runs these block simulations at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes them to `model_parameters.json` in its run folder, runs the transistor trim of the nominal part as the `trim` bench does, and prints the model's threshold less the transistors' at the five points (`agreement_mv`) with both codes. `TARMON_MODEL_OFFSET=bare` swaps the front-end threshold and step for the bare core's offset (`make model-bare`). `tarmon/population.py` draws 10,000 parts a corner with a fixed seed and the extracted core's offset sigma (`make population`), and `make trim-population` runs the transistor trim of 30 samples at tt beside it. Their results are in `doc/datasheet.rst`. The unit tests in `tests/test_model.py` hold known answers for an ideal divider, planted step and sign errors, worst picks in both orders and refused parameter files.
 
 ## Flow and the logic in the current bench
 
@@ -57,9 +69,9 @@ The trim logic is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW
 
 Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`).
 
-The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 20 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 3.15 µs, five cycles into a search that starts at the clock edge at 2.65 µs. The worse of each pair is judged. The bench runs at reltol 1e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
+The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 20 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 3.15 µs, five cycles into a search that starts at the clock edge at 2.65 µs. The worse of each pair is judged. The bench runs at reltol 3e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
 
-The figures below were measured on this machine with `signoff sim signoff/tarmon.toml flow --corner tt` and `signoff sim signoff/tarmon.toml current --corner tt`. They are not from a CI run, and the rail_current and core_current rows of the table above were simulated without the logic.
+The figures below are from the CI run named under Results.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -74,7 +86,8 @@ The figures below were measured on this machine with `signoff sim signoff/tarmon
 
 ## Use
 
-    make          # netlists from the schematics and the logic's flow, then the monitor bench at tt
+    make          # netlists from the schematics, then the monitor bench at tt
+    make logic    # the logic's flow and its routed netlist in kit cells, for the current bench
     make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
     make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/
 
@@ -89,6 +102,10 @@ The figures below were measured on this machine with `signoff sim signoff/tarmon
 | `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make flow` | the OpenROAD flow on the trim logic into `build/flow/`, with its violations and slacks |
 | `make gate-test` | the RTL test bench on the routed netlist of the logic |
+| `make model-bare` | the model bench at tt with the bare core's offset in place of the front-end threshold and step |
+| `make population` | the model bench at the three corners, the core's offset over 30 samples there, and the model's population of 10,000 parts a corner into `build/population/` |
+| `make trim-population` | the transistor trim of 30 mismatch samples at tt into `build/population/trim/`, which `make population` then sets beside the model |
+| `make datasheet-plots` | `doc/trimmed_threshold.png`, `doc/population.png` and `doc/flag_delay.png` from a signoff run (`RUN`, `RUN_LABEL`) and `build/population/`, with matplotlib |
 
 ## Threshold reads
 
@@ -143,14 +160,16 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | chatter | 1 | 3.1 min |
 | offset | 30 samples | 4.9 min |
 | trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
+| model | 1 (each corner 5.6 to 6.6 min in CI) | 5.9 min |
 | rtl | 1 | 0.2 min |
 | flow (command, no corners) | 1 | 1.6 min |
+| offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each |
 
 The CI run kept in `doc/ci_output.txt` (commit d1445b0, on a clean clone) took 23.0 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes. The two CI runs before it took 22.1 and 23.4 minutes.
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module, and the datasheet plots need matplotlib. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -162,7 +181,7 @@ The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 
 | `rtl/` | `tarmon_trim.sv`, the trim search |
 | `flow/` | the OpenROAD-flow-scripts configuration of the trim logic (`config.mk`, `tarmon_trim.sdc`, `post_cts.tcl`) and `run.py`, which runs it and reads its reports |
 | `benches/` | ngspice decks of the rows and the design benches; `crossings.toml`, the crossing corners for `make crossings` |
-| `tarmon/` | Python: offset and threshold bisection, the trim bench, waveform measurements, the gate-level netlist converter |
+| `tarmon/` | Python: the model and its bench, the population, offset and threshold bisection, the trim bench, the logic's benches, the decision-noise estimate, waveform measurements, the gate-level netlist converter |
 | `tests/` | unit tests, the RTL test, `faults/` (planted faults), `cases/` and `fixtures/` |
 | `signoff/` | the macro's and the drawn core's configurations, the lock's copy and `pending` |
-| `doc/` | design review, failure notes, the layout plot and its script |
+| `doc/` | the datasheet, design review, failure notes, the kept CI output, and the plots with their scripts |
