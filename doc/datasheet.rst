@@ -208,7 +208,7 @@ block runs at the same corner. Limits are the specification's.
      - 1.77 mV
      - 1.83 mV
      - ≤ 4 mV
-     - CI, core offset
+     - CI, offset_sigma_extracted, open in signoff (see Limitations)
    * - input noise, estimate from .noise in precharge
      - schematic
      - 0.19 mV
@@ -225,7 +225,7 @@ block runs at the same corner. Limits are the specification's.
      - CI, rail_current
    * - core current, trim logic idle and searching
      - extracted, logic as kit cells
-     - 9.68, 15.40 uA
+     - 9.72, 15.47 uA
      - 
      - 
      - ≤ 30 uA
@@ -371,8 +371,8 @@ The trimmed error is mostly the quantization of the 6 mV step, which alone gives
 uniform spread of ±3 mV with a sigma of 1.73 mV. The model's sigma agrees with that, and
 its extremes stay within ±3.9 mV at every corner and point. The 30 transistor samples
 have a sigma of 1.54 to 1.64 mV and extremes of -3.38 and +4.27 mV. Their mean moves by
-1.4 mV between -40 and 125 C, while the model's moves by 0.1 to 0.3 mV, so the model
-misses about 1 mV of the drift over temperature. Its drift comes from the bare core's
+1.3 to 1.4 mV between -40 and 125 C, while the model's moves by 0.1 to 0.2 mV, so the
+model misses about 1 mV of the drift over temperature. Its drift comes from the bare core's
 offset and the divider ratios only, and the kick residue enters at the trim point alone.
 The same shortfall shows in the ``model_agreement`` row, which stays within ±1.1 mV.
 
@@ -382,9 +382,8 @@ the rail at tt (3.0023 V from the front end against 2.9958 V from the bare core'
 -0.27 mV). With the bare core's offset in its place (``make model-bare``), the model picks
 code 15 where the transistors trim to code 16. Its post-trim threshold is then still
 within -1.16 to +0.28 mV of theirs, because the miss is close to one whole step
-(6.14 mV) and folds back into the window. A miss half a step long would have left the
-neighbouring code about 6 mV away.
-
+(6.14 mV) and folds back into the window. For a part whose trip lies near a code edge,
+a far smaller error slips the code, and the threshold then misses by nearly a whole step.
 
 .. image:: trimmed_threshold.png
 

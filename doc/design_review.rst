@@ -149,8 +149,8 @@ apply; the core check's behaviour with no bias current is in R1.
        synthesised logic once the flow exists.
      - ``core_current`` with the gate-level logic.
      - Met at tt in ``signoff run`` (CI). The routed logic in kit cells, with
-       its extracted wire loads, adds about 0.07 uA while trim_run is low (core 9.68 uA) and
-       draws 15.40 uA with the macro during a search, against the 30 uA limit. The clock
+       its extracted wire loads, adds about 0.1 uA while trim_run is low (core 9.72 uA) and
+       draws 15.47 uA with the macro during a search, against the 30 uA limit. The clock
        tree is limited to clkbuf_2 and clkbuf_4, because clkbuf_16 cost 1.9 uA more in the
        search.
    * - R12

@@ -189,17 +189,19 @@ Clock tree of large buffers
 
 Repeated values dropped from a table of figures
    The first population script read each trim sample's five errors from signoff's
-   ``values.csv``, which lists a value that repeats within one sample only once, so five
-   of the 30 samples of ``make trim-population`` came with four values and the points
-   were taken in the wrong order. The script and the datasheet plots now read each
-   sample's own output, and refuse a sample that does not hold all five points.
+   ``values.csv``, which lists a value that repeats within one sample only once. Five of
+   the 30 samples of ``make trim-population`` came with four values, which the script
+   refused, and the first draft of the trimmed-threshold plot placed such a sample's
+   values at the wrong points. The script and the plots now read each sample's own
+   output, and refuse a sample that does not hold all five points.
 
 Model short of the drift over temperature
    The model takes its drift from the bare core's offset at the five points and the
    divider ratios at -40, 27 and 125 C, and places the nominal part 0.6 to 1.1 mV low at
    125 C and up to 0.8 mV high at -40 C against the transistor trim (``model`` bench at
    the three corners, extracted core). The 30-sample transistor trim shows the same drift
-   in its mean, 1.4 mV from -40 to 125 C, where the model's mean moves by 0.1 to 0.3 mV.
+   in its mean, 1.3 to 1.4 mV from -40 to 125 C, where the model's mean moves by 0.1 to
+   0.2 mV.
    The kick residue is taken at the trim point only. The row is met with that error in
    it, and the datasheet states it.
 

@@ -18,7 +18,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit CI_COMMIT, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit ea7e9ff, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
 | noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
 | rail_current: worse of trim_run low and searching | extracted | ≤ 10 µA | 8.27 µA | – | – |
-| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.40 µA (9.68 µA with trim_run low) | – | – |
+| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.47 µA (9.72 µA with trim_run low) | – | – |
 | model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.63 to +0.81 mV | −0.88 to +0.78 mV | −1.09 to +0.39 mV |
 | trim code of the nominal part, model and transistors | model, extracted | – | 16, 16 | 16, 16 | 16, 16 |
 | logic_bench: mismatches against the model, 356 parts, 427 searches | RTL | 0 | 0 | – | – |
@@ -80,9 +80,9 @@ The figures below are from the CI run named under Results.
 | setup slack, slow and fast | – | 45.192 ns, 48.563 ns |
 | hold slack, slow and fast | – | 0.545 ns, 0.257 ns |
 | rail_current (worse of idle and search) | ≤ 10 µA | 8.27 µA (idle) |
-| core_current (worse of idle and search) | ≤ 30 µA | 15.40 µA (search) |
-| core current, trim_run low | – | 9.68 µA |
-| core current, search | – | 15.40 µA |
+| core_current (worse of idle and search) | ≤ 30 µA | 15.47 µA (search) |
+| core current, trim_run low | – | 9.72 µA |
+| core current, search | – | 15.47 µA |
 
 ## Use
 
@@ -155,7 +155,7 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | monitor | 1 | 2.2 min |
 | falling | 1 | 2.4 min |
 | powerup | 1 | 1.3 min |
-| current (with the logic) | 1 | 8.7 min |
+| current (with the logic) | 1 | 6.4 min |
 | noise | 1 | 0.1 min |
 | chatter | 1 | 3.1 min |
 | offset | 30 samples | 4.9 min |
@@ -165,7 +165,7 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | flow (command, no corners) | 1 | 1.6 min |
 | offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each |
 
-The CI run kept in `doc/ci_output.txt` (commit d1445b0, on a clean clone) took 23.0 minutes of wall time on 8 cores, of which `signoff run signoff/core.toml` took about 2 minutes. The two CI runs before it took 22.1 and 23.4 minutes.
+The CI run kept in `doc/ci_output.txt` (commit ea7e9ff, on a clean clone) took 28.0 minutes of wall time on 8 cores, with the two configurations running side by side and the logic's flow beside the layout. The one before it (commit 33e3657) took 30.2 minutes, because the current bench ran at reltol 1e-4 and ended 3 minutes after every other bench (see the failure notes). Signoff starts the benches in the order of the specification's rows, so the model and current benches start after the trim samples and set the end of the run.
 
 ## Tools
 
