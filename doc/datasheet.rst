@@ -264,7 +264,8 @@ Normal operation
 ----------------
 
 While ``trim_run`` is low, ``code`` follows ``code_in`` and the trim logic's clock is
-gated off by the kit's clock-gate cell, so the logic draws only leakage. The threshold
+gated off by the kit's clock-gate cell. The logic then adds about 0.1 uA to the core
+current, mostly the clock-gate cell's own clock input. The threshold
 of code c is 3.000 V + (15.5 - c) x 6 mV, so the 32 levels sit half a step off the
 target and span ±93 mV, and any raw error within ±96 mV trims to within ±3 mV.
 
@@ -307,8 +308,8 @@ Power-up behaviour
 
 The out_latch holds ``flag`` asserted while the core is too low for the comparator to be
 trusted. A ratio core check compares 20/29 of vdd (20/28 once released) with vref and
-releases the hold at 1.455 V of core with about 50 mV of hysteresis (``release`` bench,
-1.455 to 1.457 V over the three corners). The flag then stays asserted until the first
+releases the hold at 1.455 V of core with about 50 mV of hysteresis (``release`` bench
+in ``make design``, tail mirror extracted, 1.455 to 1.457 V over the three corners). The flag then stays asserted until the first
 valid decision. On a 10 us core ramp from 0 V, the flag is held from 0.9 V of core until
 that decision at every corner, with margins in the table above, and with a low rail it
 never falls.
@@ -439,14 +440,16 @@ reached about 2.4 times the input. The offset sigma falls by 17 to 24 %. Both ce
 input pair, which is sized for 1.5 mV and dominates the offset, and the ratio of two
 sigmas from 30 samples each is known only to within a factor of 0.73 to 1.36 at 90 %
 confidence, so these runs do not resolve the offset improvement from none. The static
-tail costs about 2.3 uA of core current. The design review has the method and its
-checks.
+tail costs about 2.3 uA of core current. In the conventional cell P and Q overshoot the
+core by up to 1 V for about 0.3 ns at the clock edge (2.68 V at tt, ``plain_step``), and
+the same with tolerances a hundred times tighter. Its cause was not traced, and the
+conventional cell's figures carry it. The design review has the method and its checks.
 
 Layout
 ------
 
 The drawn core is the comparator (22.4 by 73.8 um, 1654 um2) and the tail mirror (45.2
-by 22.9 um, 1034 um2), placed by ``layout/core.tcl`` from the kit's device generators.
+by 22.9 um, 1034 um2, areas from ``signoff run signoff/core.toml`` in CI), placed by ``layout/core.tcl`` from the kit's device generators.
 The input pair is eight fingers in two rows, ABBA over BAAB, with tied-off end dummies;
 the load resistors are interdigitated strips with end dummies; the capacitor between P
 and Q is two anti-parallel MIMs. DRC (the kit's KLayout deck and Magic's full rules),

@@ -517,7 +517,9 @@ at tt (``noise`` bench). For reference, the ``noise`` row's ``.noise`` estimate 
 comparator is 0.187, 0.128 and 0.280 mV at the three corners.
 
 In the conventional cell P and Q rise above the core for about 0.3 ns after the clock
-edge, to 2.68, 2.40 and 2.82 V at tt, ss_cold and ff_hot (``plain_step``). Its cause was
-not traced, and the conventional cell's figures above carry it. In the comparator P and Q
+edge, to 2.68, 2.40 and 2.82 V at tt, ss_cold and ff_hot (``plain_step``). A scratch
+rerun of ``plain_step`` at tt with reltol 1e-5, vntol 1e-7 and a 5 ps largest step gave
+the same 2.68 V, so it is not a step-size artefact. Its cause was not traced, and the
+conventional cell's figures above carry it. In the comparator P and Q
 start from about 1.3 V and stay below the core (1.76 V at most at tt, ``comparator_step``
 at 10 mV).
