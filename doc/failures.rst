@@ -211,3 +211,13 @@ Flow under a parallel make
    ran side by side and lost a floorplan file ("No rule to make target
    2_1_floorplan.sdc"). ``flow/run.py`` now starts the flow without the parent make's
    flags.
+
+Compiled logic not found from a capitalised folder
+   The CI run of ``.ci/run`` in a clone under ``mktemp -d`` (``/tmp/tmp.NrGATRBy87``) failed
+   trimmed_error and model_agreement: every trim search printed "tmp.nrgatrby87/.../
+   tarmon_trim.vvp: Unable to open input file", and one sample then hung at the start of
+   its transient until its 30-minute limit. ngspice lowercases the d_cosim model card,
+   sim_args included, and the earlier CI clones lay under lowercase folders, so they
+   never showed it. The trim and model benches now hand d_cosim the path relative to the
+   project's root, whose folders are lowercase, and fail at once if that path is not
+   lowercase.

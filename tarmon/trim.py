@@ -46,6 +46,19 @@ def compile_logic(folder):
     return target
 
 
+def cosim_path(vvp):
+    """A path to the compiled logic that ngspice can open.
+
+    ngspice lowercases the d_cosim model card, sim_args included, so an absolute path
+    with a capital letter (as mktemp gives) names no file. The path relative to the
+    working directory runs inside the project, whose folders are lowercase.
+    """
+    relative = os.path.relpath(vvp)
+    if relative != relative.lower() or not os.path.isfile(relative.lower()):
+        raise SimulationError(f"{vvp} has no lowercase path from {os.getcwd()} for ngspice's d_cosim")
+    return relative
+
+
 def analog_lines(vdd, rail):
     return [
         f".include {ROOT}/spice/tarmon_core.spice",
@@ -126,7 +139,7 @@ def run(folder, log):
         ng.command(line)
     common = ["* tarmon trim"] + header_lines()
 
-    vvp = compile_logic(folder)
+    vvp = cosim_path(compile_logic(folder))
     ng.circuit(common + analog_lines(TRIM_VDD, design.TRIM_RAIL_V) + search_lines(vvp, design.MIDDLE_CODE) + witness_lines())
     ng.command(f"option temp={TRIM_TEMP}")
     ng.command(f"tran 10n {SEARCH_STOP:.6g}")
