@@ -18,7 +18,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit ea7e9ff, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 4d70efe under `mktemp -d`, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. That clone had no `../shared` beside it, so signoff judged its lock check not applicable; `signoff lock` in the working tree compares the two locked files and passes. The figures equal those of the run before it, on commit ea7e9ff under a lowercase folder. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -165,7 +165,7 @@ The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 
 | flow (command, no corners) | 1 | 1.6 min |
 | offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each |
 
-The CI run kept in `doc/ci_output.txt` (commit ea7e9ff, on a clean clone) took 28.0 minutes of wall time on 8 cores, with the two configurations running side by side and the logic's flow beside the layout. The one before it (commit 33e3657) took 30.2 minutes, because the current bench ran at reltol 1e-4 and ended 3 minutes after every other bench (see the failure notes). Signoff starts the benches in the order of the specification's rows, so the model and current benches start after the trim samples and set the end of the run.
+The CI run kept in `doc/ci_output.txt` (commit 4d70efe, on a clean clone under `mktemp -d`) took 25.7 minutes of wall time on 8 cores, with the two configurations running side by side and the logic's flow beside the layout. Signoff starts the benches in the order of the specification's rows, so the model and current benches start after the trim samples and set the end of the run. Earlier runs: commit 33e3657 took 30.2 minutes with the current bench at reltol 1e-4, commit ea7e9ff took 28.0 minutes, and commit dd314ec failed under a capitalised `mktemp` folder, where ngspice could not find the compiled logic (see the failure notes).
 
 ## Tools
 
