@@ -78,7 +78,8 @@ generated:
 	$(PYTHON) xschem/make_divider.py build/gen
 	$(PYTHON) xschem/make_out_latch.py build/gen
 
-monitor: netlists
+# signoff/tarmon.toml simulates the drawn core, so the layout comes first
+monitor: netlists layout
 	signoff sim signoff/tarmon.toml monitor --corner tt
 
 # the flow for the logic runs beside the schematics and the layout, and the two
@@ -129,7 +130,7 @@ signoff: netlists layout logic generated
 design: $(DESIGN_BENCHES:%=build/design/%.txt)
 
 # one bench's corners run in turn, since signoff sim reuses the bench's run folder
-build/design/%.txt: netlists
+build/design/%.txt: netlists layout
 	@mkdir -p build/design
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/tarmon.toml $* --corner $$corner 2>&1 | tee -a $@.tmp || exit 1; \

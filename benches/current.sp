@@ -35,7 +35,7 @@ rtrim trim_source trim_run 1k
 xlogic clk rst_n trim_run flag code_in4 code_in3 code_in2 code_in1 code_in0
 + code4 code3 code2 code1 code0 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done
 + core 0 tarmon_trim
-xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon
+xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon
 cflag flag 0 20f
 
 * at the default reltol of 1e-3 the kit's flip-flops were seen to lose their state at clock

@@ -21,7 +21,13 @@ rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 
-xdivider vrail vdd 0 vref code0 code1 code2 code3 code4 tap ref divider
+* flag and trim_run from logic, hysteresis off until the flag is raised
+vflag flag_source 0 0
+rflag flag_source flag 1k
+vtrim_run trim_run_source 0 0
+rtrim_run trim_run_source trim_run 1k
+
+xdivider vrail vdd 0 vref code0 code1 code2 code3 code4 flag trim_run tap ref divider
 
 * comparator input gates and the route to them
 vpair_source pair_source 0 0.5
@@ -74,6 +80,32 @@ foreach code 0 16 31
 end
 let step_mean_mv = ($threshold0 - $threshold31) / 31 * 1000
 print step_mean_mv
+
+* rising thresholds with the flag high, and the switch against R_h
+op
+let rh_ohm = v(xdivider.foot) / (-i(vrail_source))
+set rh_ohm = "$&rh_ohm"
+alter vflag dc = high
+foreach code 0 16 31
+  let bits = $code
+  foreach bit 0 1 2 3 4
+    let level = bits - floor(bits / 2) * 2
+    alter vcode{$bit} dc = level * high
+    let bits = floor(bits / 2)
+  end
+  op
+  let threshold = v(ref) * v(vrail) / v(tap)
+  set rising{$code} = "$&threshold"
+  if $code = 16
+    let switch_share_pct = 100 * v(xdivider.foot) / (-i(vrail_source)) / $rh_ohm
+    print switch_share_pct
+  end
+end
+let hysteresis_code0_mv = ($rising0 - $threshold0) * 1000
+let hysteresis_code16_mv = ($rising16 - $threshold16) * 1000
+let hysteresis_code31_mv = ($rising31 - $threshold31) * 1000
+print hysteresis_code0_mv hysteresis_code16_mv hysteresis_code31_mv
+alter vflag dc = 0
 
 * the same codes at both ends of the temperature range
 foreach temperature -40 27 125

@@ -32,7 +32,10 @@ rcode2 code2 0 1k
 rcode3 code3 0 1k
 rcode4 code4 core 1k
 
-xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon
+* monitoring, so hysteresis is on
+rtrim_run trim_run 0 1k
+
+xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon
 cflag flag 0 20f
 
 .save v(rail) v(flag) v(core)

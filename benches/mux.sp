@@ -21,7 +21,11 @@ rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 
-xdivider vrail vdd 0 vref code0 code1 code2 code3 code4 tap ref divider
+* flag low and trim_run high, as in the search
+rflag flag 0 1k
+rtrim_run trim_run vdd 1k
+
+xdivider vrail vdd 0 vref code0 code1 code2 code3 code4 flag trim_run tap ref divider
 
 * comparator input gates and the route to them
 vpair_source pair_source 0 0.5

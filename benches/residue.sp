@@ -32,7 +32,10 @@ rcode2 code_source2 code2 1k
 rcode3 code_source3 code3 1k
 rcode4 code_source4 code4 1k
 
-xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon
+* trim_run high keeps hysteresis off, as in the search, so an asserted flag leaves the string alone
+rtrim_run trim_run core 1k
+
+xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon
 cflag flag 0 20f
 
 .save v(xdut.tap) v(xdut.ref)

@@ -37,11 +37,13 @@ def trip_and_release(wave, rail="v(rail)", flag="v(flag)", core="v(core)"):
 
 def monitor(folder, code=design.MIDDLE_CODE):
     falling_level, rising_level = trip_and_release(load(os.path.join(folder, "monitor.txt")))
-    nominal = design.nominal_threshold(code)
+    falling_nominal = design.nominal_threshold(code)
+    rising_nominal = design.nominal_release(code)
     return {
         "trip_v": [falling_level],
         "release_v": [rising_level],
-        "raw_error_mv": [1e3 * (falling_level - nominal), 1e3 * (rising_level - nominal)],
+        "hysteresis_mv": [1e3 * (rising_level - falling_level)],
+        "raw_error_mv": [1e3 * (falling_level - falling_nominal), 1e3 * (rising_level - rising_nominal)],
     }
 
 

@@ -32,7 +32,9 @@ def divider_ratios(ng, common):
         f"vsupply core 0 dc {TRIM_POINT[0]}",
         f"vreference reference_source 0 dc {design.VREF_V}",
         "rreference reference_source vref 10k",
-        "xdivider rail core 0 vref code0 code1 code2 code3 code4 tap ref divider",
+        "vflag flag 0 dc 0",
+        "vtrim_run trim_run 0 dc 0",
+        "xdivider rail core 0 vref code0 code1 code2 code3 code4 flag trim_run tap ref divider",
         "itap 0 tap dc 0 ac 1",
         "iref 0 ref dc 0 ac 1",
     ]

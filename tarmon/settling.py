@@ -21,7 +21,7 @@ SETTLED_SPAN = 5e-3
 def rail_thresholds(ng, vdd):
     nominal = design.nominal_threshold(design.MIDDLE_CODE)
     ng.circuit(["* tarmon settling, whole macro"] + header_lines() + trim.analog_lines(vdd, nominal)
-               + trim.fixed_code_lines(design.MIDDLE_CODE, vdd))
+               + trim.fixed_code_lines(design.MIDDLE_CODE, vdd, trim_run=True))
 
     def apply(level):
         ng.command(f"alter vrail dc={level:.7f}")

@@ -75,7 +75,7 @@ def analog_lines(vdd, rail):
         "ibias 0 ibias dc 1u",
         "rbias ibias 0 10meg",
         "cbias ibias 0 1p",
-        "xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 flag tarmon",
+        "xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon",
         "cflag flag 0 20f",
     ]
 
@@ -115,8 +115,9 @@ def search_lines(vvp, code_in):
     return lines
 
 
-def fixed_code_lines(code, vdd):
-    lines = []
+def fixed_code_lines(code, vdd, trim_run=False):
+    """Code pins at a fixed code with no logic; trim_run high turns hysteresis off."""
+    lines = [f"vtrim_run run_source 0 dc {vdd if trim_run else 0}", "rtrim_run run_source trim_run 1k"]
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0
         lines += [f"vcode_in{bit} code_in_source{bit} 0 dc {level}", f"rcode{bit} code_in_source{bit} code{bit} 1k"]

@@ -22,14 +22,26 @@ class Monitor(unittest.TestCase):
               {"v(rail)": self.rail, "v(flag)": flag, "v(core)": np.full_like(self.time, CORE)})
 
     def test_known_trip_and_release(self):
-        self.write(comparator_flag(self.time, self.rail, 2.990, 3.004))
+        self.write(comparator_flag(self.time, self.rail, 2.990, 3.054))
         figures = measure.monitor(self.folder)
         falling, rising = figures["raw_error_mv"]
         self.assertAlmostEqual(falling, -7.0, delta=0.1)
         self.assertAlmostEqual(rising, 7.0, delta=0.1)
+        self.assertAlmostEqual(figures["hysteresis_mv"][0], 64.0, delta=0.1)
+
+    def test_release_is_judged_against_the_rising_threshold(self):
+        self.write(comparator_flag(self.time, self.rail, 2.997, 3.047))
+        falling, rising = measure.monitor(self.folder)["raw_error_mv"]
+        self.assertAlmostEqual(falling, 0.0, delta=0.1)
+        self.assertAlmostEqual(rising, 0.0, delta=0.1)
+
+    def test_missing_hysteresis_shows_as_a_release_error(self):
+        self.write(comparator_flag(self.time, self.rail, 2.997, 3.004))
+        falling, rising = measure.monitor(self.folder)["raw_error_mv"]
+        self.assertAlmostEqual(rising, -43.0, delta=0.1)
 
     def test_inverted_flag_fails(self):
-        self.write(CORE - comparator_flag(self.time, self.rail, 2.990, 3.004))
+        self.write(CORE - comparator_flag(self.time, self.rail, 2.990, 3.054))
         with self.assertRaises(MeasurementError):
             measure.monitor(self.folder)
 
@@ -43,7 +55,7 @@ class Monitor(unittest.TestCase):
             measure.monitor(self.folder)
 
     def test_garbled_file_fails(self):
-        self.write(comparator_flag(self.time, self.rail, 2.990, 3.004))
+        self.write(comparator_flag(self.time, self.rail, 2.990, 3.054))
         path = os.path.join(self.folder, "monitor.txt")
         with open(path, "a") as handle:
             handle.write("3.2e-05 3.15 garbage 1.8\n")

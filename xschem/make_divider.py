@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes xschem/divider.sch: the res_high_po string, its 32:1 tap mux with decoder, and the twin reference network."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -19,10 +20,14 @@ TOP_UNITS = 142
 TWIN_UNITS = 48
 STRING_TARGET = 400e3
 
+HYSTERESIS_V = 0.050
+SWITCH_ON_OHMS = 76.0
+
 MUX_N = dict(W=0.42, L=0.15)
 MUX_P = dict(W=4, L=0.35)
 LOGIC_N = dict(W=0.42, L=0.35)
 LOGIC_P = dict(W=0.84, L=0.35)
+SWITCH = dict(W=10, L=0.15, nf=2)
 CAP_SIDE = 22.2
 
 ROW = 200
@@ -58,6 +63,21 @@ unit = resistance(UNIT_WIDTH, unit_length)
 string_total = (BOTTOM_UNITS + TOP_UNITS) * unit / (1 - span)
 step_ohms = [string_total * (fraction(code + 1) - fraction(code)) for code in range(CODES - 1)]
 step_lengths = [round(length_for(STEP_WIDTH, ohms), 2) for ohms in step_ohms]
+
+
+def hysteresis_ohms(code=16, rise=HYSTERESIS_V, switch=SWITCH_ON_OHMS):
+    """R_h that lifts the rising threshold of a code by rise over the falling one, with the switch across it."""
+    total = string_total
+    below = BOTTOM_UNITS * unit + sum(step_ohms[:code])
+    target = total / below + rise
+    shorted = (target * below - total) / (target - 1)
+    return 0.5 * (shorted + math.sqrt(shorted ** 2 + 4 * shorted * switch))
+
+
+# hysteresis segment and its filler: together two string units, so the falling ratios stay as they were
+hysteresis_length = round(length_for(UNIT_WIDTH, hysteresis_ohms() / 2), 2)
+hysteresis_segment = resistance(UNIT_WIDTH, hysteresis_length)
+fill_length = round(length_for(STEP_WIDTH, 2 * unit - 2 * hysteresis_segment), 2)
 
 
 class Schematic(Sheet):
@@ -117,7 +137,8 @@ def build():
 
     # ports
     ports = [("iopin", "vrail"), ("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vref")]
-    ports += [("ipin", f"code{bit}") for bit in range(5)] + [("opin", "tap"), ("opin", "ref")]
+    ports += [("ipin", f"code{bit}") for bit in range(5)] + [("ipin", "flag"), ("ipin", "trim_run")]
+    ports += [("opin", "tap"), ("opin", "ref")]
     for number, (kind, net) in enumerate(ports):
         sheet.place(f"devices/{kind}.sym", 0, number * 40, f"name=p{number + 1} lab={net}")
 
@@ -187,8 +208,42 @@ def build():
     sheet.text(f"so the ratio holds over temperature, {string_total / 1e3:.0f}k string for 8.3 uA", chain_x, -60)
     sheet.chain("top", TOP_UNITS, chain_x, 0, "vrail", f"node{CODES - 1}")
     bottom_y = 60 + CODES * ROW - 2 * CHAIN_ROWS * CHAIN_PITCH
-    sheet.text(f"bottom, {BOTTOM_UNITS} units of the same size", chain_x, bottom_y - 60)
-    sheet.chain("bottom", BOTTOM_UNITS, chain_x, bottom_y, "node0", "vss")
+    sheet.text(f"bottom, {BOTTOM_UNITS - 2} units of the same size, then two units' worth of filler and R_h", chain_x, bottom_y - 60)
+    sheet.chain("bottom", BOTTOM_UNITS - 2, chain_x, bottom_y, "node0", "fill")
+
+    # hysteresis segment at the foot of the string
+    foot_x = chain_x + 5 * CHAIN_COLUMN
+    foot_y = bottom_y + 40
+    rh = 2 * hysteresis_segment
+    sheet.text(f"filler {STEP_WIDTH} wide, {2 * unit - rh:.0f} ohm: with R_h it makes two string units,", foot_x, foot_y - 100)
+    sheet.text("so the falling threshold and its trim are as without hysteresis", foot_x, foot_y - 70)
+    sheet.resistor("Rfill", foot_x, foot_y, STEP_WIDTH, fill_length)
+    sheet.label(foot_x, foot_y - 30, "fill")
+    sheet.label(foot_x, foot_y + 30, "foot")
+    sheet.label(foot_x - 20, foot_y, "vss", right=False)
+    sheet.text(f"R_h {rh / 1e3:.2f}k in two unit-width segments, head share near the units':", foot_x, foot_y + 110)
+    sheet.text(f"{1e3 * HYSTERESIS_V:.0f} mV between the thresholds at code 16, with the switch's {SWITCH_ON_OHMS:.0f} ohm at tt", foot_x, foot_y + 140)
+    for index, (top, bottom) in enumerate([("foot", "foot_middle"), ("foot_middle", "vss")]):
+        y = foot_y + 220 + index * 100
+        sheet.resistor(f"Rhyst{index + 1}", foot_x, y, UNIT_WIDTH, hysteresis_length)
+        sheet.label(foot_x, y - 30, top)
+        sheet.label(foot_x, y + 30, bottom)
+        sheet.label(foot_x - 20, y, "vss", right=False)
+    switch_x = foot_x + 300
+    sheet.text(f"S_h {SWITCH['W']}/{SWITCH['L']} in {SWITCH['nf']} fingers: 2.4 % of R_h at ss, -40 C, 1.62 V,", switch_x, foot_y + 110)
+    sheet.text("3.7 % at ff, 125 C with low resistors, where h moves by 1 %; leakage 60 pA there", switch_x, foot_y + 140)
+    sheet.mos("nfet_01v8", "Mhyst", switch_x, foot_y + 270, SWITCH, "foot", "hyst", "vss", "vss")
+
+    # hyst = flag and not trim_run, off in the search so every vote is a fresh decision
+    gate_x = switch_x + 300
+    gate_y = foot_y + 270
+    sheet.text("hyst = flag and not trim_run, sized as the buffers", gate_x, foot_y + 110)
+    sheet.mos("pfet_01v8", "Mhyst_inverter_p", gate_x, gate_y - 40, LOGIC_P, "flag_b", "flag", "vdd", "vdd")
+    sheet.mos("nfet_01v8", "Mhyst_inverter_n", gate_x, gate_y + 40, LOGIC_N, "flag_b", "flag", "vss", "vss")
+    sheet.mos("pfet_01v8", "Mhyst_nor_pa", gate_x + 220, gate_y - 40, LOGIC_P, "hyst_stack", "trim_run", "vdd", "vdd")
+    sheet.mos("pfet_01v8", "Mhyst_nor_pb", gate_x + 440, gate_y - 40, LOGIC_P, "hyst", "flag_b", "hyst_stack", "vdd")
+    sheet.mos("nfet_01v8", "Mhyst_nor_na", gate_x + 220, gate_y + 40, LOGIC_N, "hyst", "trim_run", "vss", "vss")
+    sheet.mos("nfet_01v8", "Mhyst_nor_nb", gate_x + 440, gate_y + 40, LOGIC_N, "hyst", "flag_b", "vss", "vss")
 
     # tap load and n-well
     out_y = 60 + CODES * ROW + 200

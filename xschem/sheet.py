@@ -24,9 +24,9 @@ class Sheet:
 
     def transistor(self, model, name, x, y, size, drain, gate, source, copies=1):
         """A kit MOS with the junction areas of the kit's symbol; gate, drain and source labelled."""
-        width, length = size["W"], size["L"]
+        width, length, fingers = size["W"], size["L"], size.get("nf", 1)
         self.place(f"sky130_fd_pr/{model}.sym", x, y, "\n".join([
-            f"name={name}", f"L={length}", f"W={width}", "nf=1", f"mult={copies}",
+            f"name={name}", f"L={length}", f"W={width}", f"nf={fingers}", f"mult={copies}",
             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"", "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"", "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
             "nrd=\"'0.29 / W'\"", "nrs=\"'0.29 / W'\"", "sa=0 sb=0 sd=0",
