@@ -1,4 +1,4 @@
-"""Flag pulses with the rail held just above and below the part's own trip."""
+"""Flag edges with the rail held just above and below the part's own trip, in normal operation."""
 
 import os
 import sys
@@ -8,12 +8,30 @@ from tarmon.bisection import search
 from tarmon.ngspice import Ngspice, SimulationError
 from tarmon.offset import SETUP, header_lines
 from tarmon.trim import NEAR, analog_lines, carried_reader, fixed_code_lines
-from tarmon.waveform import MeasurementError, crossings
+from tarmon.waveform import MeasurementError, crossings, logic_level
 
 OFFSETS_MV = [10, 3, 1, -1, -3, -10]
-FAR_MV = 3
+NEAR_MV = 1
 CYCLES = 50
-SETTLE_CYCLES = 5
+
+
+def events(time, flag, core, offset):
+    """Flag edges in one hold, and whether the hold ends at the wrong level.
+
+    Below the trip a released flag must assert once, so that first rise is
+    not counted. Every other edge is.
+    """
+    if len(time) < 2:
+        raise MeasurementError("a hold with no waveform")
+    half = flag - 0.5 * core
+    rises = crossings(time, half, 0.0, "rise")
+    falls = crossings(time, half, 0.0, "fall")
+    edges = len(rises) + len(falls)
+    started_low = not logic_level(flag[0], core[0])
+    if offset < 0 and started_low and rises and (not falls or rises[0] < falls[0]):
+        edges -= 1
+    ends_high = logic_level(flag[-1], core[-1])
+    return edges, ends_high != (offset < 0)
 
 
 def main():
@@ -32,32 +50,31 @@ def main():
 
             read = carried_reader(ng, apply)
             trip, _ = search(read.asserted, nominal, NEAR, 0.1, 0.1e-3)
-            read.close()
             print(f"trip_v = {trip:.6f}")
-            total = 0
-            far = 0
+
+            # from a released flag, down through the trip in one transient
+            read.turn_to(False, trip + read.lift)
+            near = far = 0
             for offset in OFFSETS_MV:
-                apply(trip + 1e-3 * offset)
-                period = design.CLOCK_PERIOD_S
-                time, data = ng.tran(10e-9, (CYCLES + 0.5) * period, ["v(flag)", "v(core)"])
-                keep = time > SETTLE_CYCLES * period
-                half = data["v(flag)"][keep] - 0.5 * data["v(core)"][keep]
-                edges = len(crossings(time[keep], half, 0.0, "rise")) + len(crossings(time[keep], half, 0.0, "fall"))
-                wrong = (half[-1] > 0) != (offset < 0)
+                data, _ = read.hold(trip + 1e-3 * offset, CYCLES)
+                edges, wrong = events(data["time"], data["v(flag)"], data["v(core)"], offset)
                 name = f"{'above' if offset > 0 else 'below'}_{abs(offset)}mv"
                 print(f"edges_{name} = {edges}")
                 print(f"wrong_{name} = {int(wrong)}")
-                total += edges + int(wrong)
-                if abs(offset) >= FAR_MV:
+                if abs(offset) <= NEAR_MV:
+                    near += edges + int(wrong)
+                else:
                     far += edges + int(wrong)
+            read.close()
         except SimulationError as error:
             print(f"chatter: simulation failed: {error}", file=sys.stderr)
             return 1
         except MeasurementError as error:
             print(f"chatter: not measured: {error}")
             return 0
-    print(f"chatter_events = {total}")
+    print(f"near_events = {near}")
     print(f"far_events = {far}")
+    print(f"chatter_events = {near + far}")
     return 0
 
 

@@ -183,7 +183,7 @@ def main():
             parameters = measure_parameters(folder, log)
             with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
                 json.dump(parameters.to_dict(), handle, indent=1)
-            transistor_code, results = trim.run(folder, log)
+            transistor_code, results, rising = trim.run(folder, log, rising_points=trim.POINTS)
         except SimulationError as error:
             print(f"model: simulation failed: {error}", file=sys.stderr)
             return 1

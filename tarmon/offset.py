@@ -42,11 +42,14 @@ class CarriedReader:
     """Carries one transient through a search, so that the part keeps running between levels.
 
     Each level is applied in the precharge phase, held for as many cycles as a
-    step of its size needs to settle, and then read for a few decisions.
+    step of its size needs to settle, and then read for a few decisions. A part
+    with hysteresis holds its flag, so with lift set a falling read first
+    releases the flag by lifting the rail that far, and a rising read first
+    asserts it by dropping the rail that far, one decision at a time.
     """
 
     def __init__(self, ng, flag, supply, apply, ratio, tolerance, first, least=1, reads=2, step=10e-9, extra=(),
-                 cycles=2000):
+                 cycles=2000, lift=0.0, turn=20):
         self.ng = ng
         self.flag = flag
         self.supply = supply
@@ -59,11 +62,15 @@ class CarriedReader:
         self.step = step
         self.extra = list(extra)
         self.cycles = cycles
+        self.lift = lift
+        self.turn = turn
         self.level = None
         self.pending = None
         self.decision = None
+        self.state = None
         self.last = None
         self.history = []
+        self.turns = 0
 
     def settle(self, change):
         """Decisions to wait after a step, from a step response that shrinks by ratio a cycle."""
@@ -79,15 +86,9 @@ class CarriedReader:
     def _pause(self, decision):
         return design.CLOCK_PERIOD_S * (decision + 1) + 5e-9
 
-    def __call__(self):
-        if self.pending is None:
-            raise MeasurementError("no level was applied before the read")
+    def _advance(self, decisions):
+        """Runs the transient on to just after the last of decisions and reads the flag at each."""
         period = design.CLOCK_PERIOD_S
-        if self.decision is None:
-            decisions = list(range(self.first, self.first + self.reads))
-        else:
-            start = self.decision + self.settle(self.pending - self.level)
-            decisions = list(range(start, start + self.reads))
         if decisions[-1] >= self.cycles:
             raise MeasurementError(f"the search needs more than {self.cycles} cycles")
 
@@ -106,18 +107,69 @@ class CarriedReader:
             raise SimulationError(f"transient paused at {time[-1]:.6g} s, not within a step after {pause:.6g} s")
 
         data = {name: self.ng.vector(name) for name in [self.flag, self.supply] + self.extra}
+        data["time"] = time
         self.last = data
         samples = [period * (k + 1) - 5e-9 for k in decisions]
         verdicts = [logic_level(at(time, data[self.flag], t), at(time, data[self.supply], t)) for t in samples]
+        self.decision = decisions[-1]
+        self.state = verdicts[-1]
+        return verdicts
+
+    def _next(self, count=1):
+        start = self.first if self.decision is None else self.decision + 1
+        return list(range(start, start + count))
+
+    def turn_to(self, wanted, level):
+        """Holds level until the flag reads wanted, at most turn decisions."""
+        self.set_level(level)
+        for _ in range(self.turn):
+            self.turns += 1
+            if self._advance(self._next())[-1] == wanted:
+                self.level = level
+                return
+        raise MeasurementError(f"the flag did not turn {'on' if wanted else 'off'} at {level:.6g} "
+                               f"within {self.turn} decisions")
+
+    def __call__(self):
+        if self.pending is None:
+            raise MeasurementError("no level was applied before the read")
+        if self.decision is None:
+            decisions = list(range(self.first, self.first + self.reads))
+        else:
+            start = self.decision + self.settle(self.pending - self.level)
+            decisions = list(range(start, start + self.reads))
+        verdicts = self._advance(decisions)
         self.history.append((self.pending, decisions, verdicts))
         self.level = self.pending
-        self.decision = decisions[-1]
         self.pending = None
         return verdicts
 
     def asserted(self, level):
+        """Falling read: True where the flag asserts at level, from a released flag."""
+        if self.lift and self.state is not False:
+            self.turn_to(False, level + self.lift)
         self.apply(level)
         return verdict(self())
+
+    def held(self, level):
+        """Rising read: True where an asserted flag stays asserted at level."""
+        if not self.lift:
+            raise MeasurementError("a rising read needs a lift to assert the flag first")
+        if self.state is not True:
+            self.turn_to(True, level - self.lift)
+        self.apply(level)
+        return all(self())
+
+    def hold(self, level, cycles):
+        """Holds level for the next cycles decisions; returns that stretch of waveform and the decisions."""
+        if self.decision is None:
+            raise MeasurementError("a hold carries on a running transient")
+        start_time = design.CLOCK_PERIOD_S * (self.decision + 1)
+        self.set_level(level)
+        verdicts = self._advance(self._next(cycles))
+        self.level = level
+        keep = self.last["time"] >= start_time
+        return {name: values[keep] for name, values in self.last.items()}, verdicts
 
     def close(self):
         self.ng.command("delete all")

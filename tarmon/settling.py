@@ -46,12 +46,13 @@ def rail_thresholds(ng, vdd):
         density[offset_uv] = sum(decisions) / len(decisions)
 
     # the carried read as the trim and chatter benches take it, at a finer resolution
-    reader = trim.carried_reader(ng, apply)
+    # trim_run is high, so the flag holds nothing and no lift is needed
+    reader = trim.carried_reader(ng, apply, lift=0.0)
     level, _ = search(reader.asserted, nominal, trim.NEAR, trim.FAR, RAIL_RESOLUTION)
     figures["carried"] = (level, reader.decision + 1)
     reader.close()
 
-    reader = trim.carried_reader(ng, apply)
+    reader = trim.carried_reader(ng, apply, lift=0.0)
     level, _ = search(reader.asserted, nominal, trim.NEAR, trim.FAR, trim.RESOLUTION)
     figures["carried_trim"] = (level, reader.decision + 1)
     reader.close()

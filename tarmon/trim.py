@@ -30,6 +30,8 @@ FAR = 0.15
 FIRST_DECISION = 10
 SETTLE_RATIO = 0.55
 SETTLE_TOLERANCE = 0.02e-3
+RISING_RESOLUTION = 0.5e-3
+LIFT = 0.08
 WITNESS = "i(vwitness)"
 
 
@@ -124,9 +126,10 @@ def fixed_code_lines(code, vdd, trim_run=False):
     return lines
 
 
-def carried_reader(ng, apply, extra=()):
+def carried_reader(ng, apply, extra=(), lift=LIFT):
+    """Threshold reads of the running part; the lift clears the hysteresis of up to 65 mV with margin."""
     return CarriedReader(ng, "v(flag)", "v(core)", apply, ratio=SETTLE_RATIO, tolerance=SETTLE_TOLERANCE,
-                         first=FIRST_DECISION, step=10e-9, extra=extra)
+                         first=FIRST_DECISION, step=10e-9, extra=extra, lift=lift)
 
 
 def read_code(ng, names, supply):
@@ -134,7 +137,7 @@ def read_code(ng, names, supply):
     return sum(1 << bit for bit, high in enumerate(bits) if high)
 
 
-def run(folder, log):
+def run(folder, log, rising_points=POINTS[:1]):
     ng = Ngspice(log=log)
     for line in SETUP:
         ng.command(line)
@@ -162,6 +165,7 @@ def run(folder, log):
         raise SimulationError(f"mismatch draw differs between the two circuits ({witness_search:.9g} and {witness_bisection:.9g} A)")
 
     previous = None
+    rising = []
     for vdd, temp in POINTS:
         ng.command(f"option temp={temp}")
         ng.command(f"alter vsupply dc={vdd}")
@@ -178,17 +182,25 @@ def run(folder, log):
         level, steps = search(read.asserted, centre, NEAR, FAR, RESOLUTION)
         previous = level
         mux_code = sum(1 << b for b, name in enumerate(pins) if logic_level(read.last[name][-1], vdd))
-        read.close()
         results.append((vdd, temp, level, mux_code, steps))
         print(f"point {vdd:.2f} V {temp} C: threshold {level:.5f} V, code at the mux {mux_code}, {steps} steps")
-    return code, results
+
+        # rising threshold from an asserted flag, where asked
+        if (vdd, temp) in rising_points:
+            span = design.nominal_release(code) - design.nominal_threshold(code)
+            release, release_steps = search(read.held, level + span, NEAR, FAR, RISING_RESOLUTION)
+            rising.append((vdd, temp, release))
+            print(f"point {vdd:.2f} V {temp} C: release {release:.5f} V, {release_steps} steps")
+        print(f"point {vdd:.2f} V {temp} C: {read.decision + 1} cycles, {read.turns} of them turning the flag")
+        read.close()
+    return code, results, rising
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "trim.log"), "w") as log:
         try:
-            code, results = run(folder, log)
+            code, results, rising = run(folder, log)
         except SimulationError as error:
             print(f"trim: simulation failed: {error}", file=sys.stderr)
             return 1
@@ -200,6 +212,10 @@ def main():
         print(f"mux_code = {mux_code}")
     for vdd, temp, level, mux_code, steps in results:
         print(f"error_mv = {1e3 * (level - design.TARGET_V):.4f}")
+    falling = {(vdd, temp): level for vdd, temp, level, _, _ in results}
+    for vdd, temp, release in rising:
+        print(f"release_v = {release:.6f}")
+        print(f"hysteresis_mv = {1e3 * (release - falling[(vdd, temp)]):.4f}")
     return 0
 
 

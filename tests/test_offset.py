@@ -172,6 +172,93 @@ class Carried(Simulated):
             reader.close()
 
 
+def hysteresis_circuit(falling, rising, high=CORE):
+    # a held flag moves the threshold from falling to rising, as the shorted foot of the string does
+    return [
+        f"* comparator with hysteresis behind a lag, thresholds {falling} and {rising} V",
+        f"vcore core 0 dc {CORE}",
+        "vin in 0 dc 1.0",
+        "rin in lagged 145k",
+        "cin lagged 0 1p",
+        f"bflag raw 0 v=(v(lagged) < (v(flag) > {CORE / 2} ? {rising} : {falling})) ? {high} : 0",
+        "rflag raw flag 1k",
+        "cflag flag 0 20f",
+    ]
+
+
+class CarriedWithHysteresis(Simulated):
+
+    def reader(self, lift=0.08, turn=20):
+        def apply(level):
+            self.ng.command(f"alter vin dc={level:.9f}")
+
+        return CarriedReader(self.ng, "v(flag)", "v(core)", apply, ratio=0.5, tolerance=1e-5,
+                             first=3, step=2e-9, lift=lift, turn=turn)
+
+    def thresholds(self, falling, rising, lift=0.08):
+        self.ng.circuit(hysteresis_circuit(falling, rising))
+        reader = self.reader(lift)
+        try:
+            found_falling, _ = search(reader.asserted, 1.0, 3e-3, 0.03, 2e-5)
+            found_rising, _ = search(reader.held, found_falling + 0.05, 3e-3, 0.03, 2e-5)
+        finally:
+            reader.close()
+        return found_falling, found_rising
+
+    def test_both_thresholds(self):
+        falling, rising = self.thresholds(1.0011, 1.0517)
+        self.assertAlmostEqual(falling, 1.0011, delta=2e-5)
+        self.assertAlmostEqual(rising, 1.0517, delta=2e-5)
+
+    def test_both_thresholds_after_widening(self):
+        falling, rising = self.thresholds(0.9952, 1.0383)
+        self.assertAlmostEqual(falling, 0.9952, delta=2e-5)
+        self.assertAlmostEqual(rising, 1.0383, delta=2e-5)
+
+    def test_falling_reads_without_a_lift_fail(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
+        reader = self.reader(lift=0.0)
+        try:
+            with self.assertRaises(BracketError):
+                search(reader.asserted, 1.0, 3e-3, 0.03, 2e-5)
+        finally:
+            reader.close()
+
+    def test_rising_read_without_a_lift_fails(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
+        reader = self.reader(lift=0.0)
+        try:
+            with self.assertRaises(MeasurementError):
+                reader.held(1.05)
+        finally:
+            reader.close()
+
+    def test_flag_that_never_releases_fails(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.2))
+        reader = self.reader(turn=6)
+        try:
+            self.assertTrue(reader.held(0.99))
+            with self.assertRaises(MeasurementError):
+                reader.asserted(1.0)
+        finally:
+            reader.close()
+
+    def test_hold_returns_its_own_stretch(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
+        reader = self.reader()
+        try:
+            self.assertFalse(reader.asserted(1.01))
+            last = reader.decision
+            data, decisions = reader.hold(0.999, 12)
+            self.assertEqual(len(decisions), 12)
+            self.assertEqual(reader.decision, last + 12)
+            self.assertAlmostEqual(data["time"][0], 100e-9 * (last + 1), delta=2.1e-9)
+            self.assertFalse(decisions[0])
+            self.assertTrue(decisions[-1])
+        finally:
+            reader.close()
+
+
 class MissingInputs(unittest.TestCase):
     def test_missing_header_fails(self):
         saved = os.environ.pop("SIGNOFF_HEADER", None)
