@@ -144,6 +144,196 @@ class Powerup(unittest.TestCase):
             measure.hold_margin(wave, healthy=False)
 
 
+def pulses(time, spans, high=CORE):
+    """Flag high over each (start, end) span."""
+    level = np.zeros_like(time)
+    for start, end in spans:
+        level = np.where((time >= start) & (time < end), high, level)
+    return level
+
+
+class Mode(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.write_search([(1.15e-6, 2.75e-6)])
+        self.write_exit([(0.75e-6, 4.25e-6)])
+        self.write_powerup(release=8.2e-6)
+
+    def write_search(self, spans):
+        time = np.linspace(0, 4.5e-6, 2251)
+        rail = ramp(time, [(0, 3.017), (1e-6, 3.017), (1.05e-6, 2.977), (2.5e-6, 2.977), (2.55e-6, 3.017), (4.5e-6, 3.017)])
+        core = np.full_like(time, CORE)
+        write(os.path.join(self.folder, "mode_search.txt"), time,
+              {"v(rail)": rail, "v(trim_run)": core, "v(flag)": pulses(time, spans), "v(core)": core})
+
+    def write_exit(self, spans, run_fall=1.52e-6):
+        time = np.linspace(0, 5.5e-6, 2751)
+        rail = ramp(time, [(0, 3.017), (0.5e-6, 3.017), (0.55e-6, 2.992), (2e-6, 2.992), (2.05e-6, 3.022),
+                           (4e-6, 3.022), (4.05e-6, 3.072), (5.5e-6, 3.072)])
+        core = np.full_like(time, CORE)
+        write(os.path.join(self.folder, "mode_exit.txt"), time,
+              {"v(rail)": rail, "v(trim_run)": pulses(time, [(0, run_fall)]), "v(flag)": pulses(time, spans), "v(core)": core})
+
+    def write_powerup(self, release=None, fall=None, rail=3.022, trim_run=0.0):
+        time = np.linspace(0, 13e-6, 6501)
+        core = ramp(time, [(0, 0), (10e-6, CORE), (13e-6, CORE)])
+        hold_b = np.zeros_like(time) if release is None else np.where(time < release, 0.0, core)
+        flag = core if fall is None else np.where(time < fall, core, 0.0)
+        write(os.path.join(self.folder, "mode_powerup.txt"), time,
+              {"v(rail)": np.full_like(time, rail), "v(trim_run)": trim_run * core, "v(flag)": flag, "v(core)": core,
+               "v(xdut.xlatch.hold_b)": hold_b})
+
+    def test_known_good_part(self):
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [0, 0, 0])
+        self.assertAlmostEqual(figures["trim_release_cycles"][0], 2.25, delta=0.05)
+        self.assertAlmostEqual(figures["exit_held_cycles"][0], 19.83, delta=0.05)
+        self.assertAlmostEqual(figures["exit_release_cycles"][0], 2.25, delta=0.05)
+        self.assertAlmostEqual(figures["powerup_held_us"][0], 4.8, delta=0.01)
+
+    def test_search_without_release_is_an_error(self):
+        self.write_search([(1.15e-6, np.inf)])
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [1, 0, 0])
+        self.assertNotIn("trim_release_cycles", figures)
+
+    def test_search_release_after_the_window_is_an_error(self):
+        self.write_search([(1.15e-6, 3.25e-6)])
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [1, 0, 0])
+        self.assertAlmostEqual(figures["trim_release_cycles"][0], 7.25, delta=0.05)
+
+    def test_search_flag_high_before_the_dip_is_an_error(self):
+        self.write_search([(0, 2.75e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [1, 0, 0])
+
+    def test_search_release_during_the_dip_is_an_error(self):
+        self.write_search([(1.15e-6, 1.85e-6), (1.95e-6, 2.75e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [1, 0, 0])
+
+    def test_search_assertion_after_the_release_is_an_error(self):
+        self.write_search([(1.15e-6, 2.75e-6), (3.55e-6, 3.65e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [1, 0, 0])
+
+    def test_search_without_assertion_fails(self):
+        self.write_search([])
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_exit_release_between_the_thresholds_is_an_error(self):
+        self.write_exit([(0.75e-6, 3.05e-6)])
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [0, 1, 0])
+        self.assertAlmostEqual(figures["exit_held_cycles"][0], 10.08, delta=0.05)
+        self.assertNotIn("exit_release_cycles", figures)
+
+    def test_exit_release_as_trim_run_falls_is_an_error(self):
+        self.write_exit([(0.75e-6, 1.55e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [0, 1, 0])
+
+    def test_exit_assertion_after_the_release_is_an_error(self):
+        self.write_exit([(0.75e-6, 4.25e-6), (4.85e-6, 4.95e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [0, 1, 0])
+
+    def test_exit_flag_high_before_the_fall_is_an_error(self):
+        self.write_exit([(0, 4.25e-6)])
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [0, 1, 0])
+        self.assertAlmostEqual(figures["exit_release_cycles"][0], 2.25, delta=0.05)
+
+    def test_exit_with_trim_run_falling_before_the_dip_fails(self):
+        self.write_exit([(0.75e-6, 4.25e-6)], run_fall=0.4e-6)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_exit_without_assertion_fails(self):
+        self.write_exit([])
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_exit_assertion_only_after_trim_run_falls_fails(self):
+        self.write_exit([(1.85e-6, 4.25e-6)])
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_exit_without_release_above_the_release_level_fails(self):
+        self.write_exit([(0.75e-6, np.inf)])
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_exit_without_trim_run_fall_fails(self):
+        self.write_exit([(0.75e-6, 4.25e-6)], run_fall=5.5e-6)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_powerup_fall_after_the_hold_is_an_error(self):
+        self.write_powerup(release=8.2e-6, fall=9.0e-6)
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [0, 0, 1])
+        self.assertAlmostEqual(figures["powerup_held_us"][0], 0.8, delta=0.01)
+
+    def test_powerup_fall_before_the_hold_is_negative(self):
+        self.write_powerup(release=8.2e-6, fall=7.0e-6)
+        figures = measure.mode(self.folder)
+        self.assertEqual(figures["mode_errors"], [0, 0, 1])
+        self.assertAlmostEqual(figures["powerup_held_us"][0], -1.2, delta=0.01)
+
+    def test_powerup_without_hold_release_fails(self):
+        self.write_powerup(release=None)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_powerup_with_the_rail_above_the_release_level_fails(self):
+        self.write_powerup(release=8.2e-6, rail=3.1)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_powerup_with_trim_run_high_fails(self):
+        self.write_powerup(release=8.2e-6, trim_run=1.0)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_errors_stay_with_their_case(self):
+        self.write_search([(1.15e-6, np.inf)])
+        self.write_powerup(release=8.2e-6, fall=9.0e-6)
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [1, 0, 1])
+        self.write_search([(1.15e-6, 2.75e-6)])
+        self.write_exit([(0.75e-6, 3.05e-6)])
+        self.assertEqual(measure.mode(self.folder)["mode_errors"], [0, 1, 1])
+
+    def test_missing_file_fails(self):
+        os.remove(os.path.join(self.folder, "mode_exit.txt"))
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_missing_column_fails(self):
+        self.write_powerup(release=8.2e-6)
+        path = os.path.join(self.folder, "mode_powerup.txt")
+        with open(path) as handle:
+            lines = handle.readlines()
+        with open(path, "w") as handle:
+            handle.writelines(" ".join(line.split()[:-1]) + "\n" for line in lines)
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_garbled_file_fails(self):
+        with open(os.path.join(self.folder, "mode_search.txt"), "a") as handle:
+            handle.write("4.6e-06 3.017 1.8 garbage 1.8\n")
+        with self.assertRaises(MeasurementError):
+            measure.mode(self.folder)
+
+    def test_missing_event_prints_no_figure(self):
+        self.write_exit([(0.75e-6, np.inf)])
+        from io import StringIO
+        from contextlib import redirect_stdout
+        out = StringIO()
+        with redirect_stdout(out):
+            status = measure.main(["mode", self.folder])
+        self.assertEqual(status, 0)
+        self.assertIn("not measured", out.getvalue())
+        self.assertNotIn("mode_errors", out.getvalue())
+
+
 class Command(unittest.TestCase):
     def test_not_measured_prints_no_figure(self):
         folder = tempfile.mkdtemp()
