@@ -33,6 +33,17 @@ Mux resistance read as noise
    drop of a few microvolts, close to ngspice's vntol, and figures that did not vary
    smoothly with code. The ``mux`` bench takes a ``.tf`` transfer resistance instead.
 
+Operating point with the flag held
+   With hysteresis, the operating point of a bench at a fixed rail can come up with the
+   flag asserted and the foot of the string shorted, and the bench then sees the rising
+   threshold. In a scratch copy of ``residue`` at tt with trim_run low, tap less reference
+   at the operating point was -17.0, -16.2 and -15.5 mV at codes 0, 16 and 31, against
+   +0.15, +0.14 and +0.14 mV with trim_run high. The residue figures hid the step (-1.83,
+   -1.75 and -1.63 mV against -1.84, -1.77 and -1.64 mV), because the deck subtracts the
+   operating point's difference. Benches that hold the rail near the trip now hold
+   trim_run high, every carried falling read first lifts the rail until the flag
+   releases, and the ``mode`` bench starts 20 mV above the falling threshold.
+
 Comparator and tail mirror
 --------------------------
 
@@ -69,6 +80,22 @@ Threshold read before the input networks settled
    the read lands within 0.1 mV of the 30-cycle read at both corners. At 0.2 mV of
    resolution the rounding alone left -0.13 mV at ss_cold, so the trim search now stops
    at 0.1 mV.
+
+P and Q overshoot in the conventional cell
+   In the conventional Strong Arm of the comparison, P and Q rise to 2.68, 2.40 and
+   2.82 V at tt, ss_cold and ff_hot for about 0.3 ns after the clock rises
+   (``plain_step``). The input pair turns on from below threshold while P and Q float,
+   and the kit's quasi-static charge model (xpart = 0) takes 40 % of the new channel
+   charge, about 10 fC, from the drains, which hold about 10 fF. In scratch copies of
+   those runs the peak fell to 1.83, 1.64 and 2.02 V once the pair's channel charge went
+   wholly to its source, while zero junction areas, zero overlap in S1 and S2, or the
+   latch NMOS gates held at the core each left it within 0.03 V at tt, so neither the
+   junction areas nor bootstrapping through the latch is the cause. With zero junction
+   areas the peak reaches 3.10 V at ff_hot, because S1's drain junction no longer clamps
+   P. The cell is wired and sized as intended and was left unchanged, since the decision
+   delay moves by under 20 ps without the overshoot. The comparator takes the same kick,
+   from 1.33 to 1.72 V at tt (scratch copy of ``comparator_step``), and stays below the
+   core only because its loads hold P lower.
 
 Output latch
 ------------
@@ -144,8 +171,10 @@ ngspice control blocks
    Several figures vanished or runs were voided by the control language: a vector named
    like a circuit node reads the node, a name with a digit after an underscore does not
    print, a string compared with ``if`` raises a warning that voids the run, and a vector
-   made with ``let`` in one plot is lost when the next analysis starts. Benches use
-   letter-first names, numeric loop cases and explicit plot names.
+   made with ``let`` in one plot is lost when the next analysis starts. A variable name
+   built inside another, as ``$threshold{$code}``, is not expanded either, which voided
+   the first ``divider_op`` run with hysteresis. Benches use letter-first names, numeric
+   loop cases, explicit plot names, and ``set`` variables read back by literal names.
 
 Icarus runs once in a process
    In ``d_cosim``, Icarus refuses a second analysis in the same process ("This VVP

@@ -1,6 +1,6 @@
 """Datasheet curves from a signoff run of signoff/tarmon.toml and the model's population.
 
-Writes doc/trimmed_threshold.png, doc/population.png and doc/flag_delay.png.
+Writes doc/trimmed_threshold.png, doc/thresholds.png, doc/population.png and doc/flag_delay.png.
 """
 
 import argparse
@@ -72,6 +72,53 @@ def plot_trimmed(run, population, out, label):
     plt.close(figure)
 
 
+def point_levels(text, kind):
+    """Levels that the trim search prints at each point, kind threshold or release."""
+    found = re.findall(rf"^point (\S+) V (\S+) C: {kind} (\S+) V", text, re.MULTILINE)
+    return {(float(vdd), int(temp)): float(level) for vdd, temp, level in found}
+
+
+def plot_thresholds(run, out, label):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    offsets = {"tt": 0, "ss_cold": -4, "ff_hot": 4}
+    for corner in CORNERS:
+        text = (run / f"spec/model/{corner}/command.log").read_text()
+        falling, rising = point_levels(text, "threshold"), point_levels(text, "release")
+        if set(falling) != set(trim.POINTS) or set(rising) != set(trim.POINTS):
+            raise SystemExit(f"the model run at {corner} lacks a threshold or release at some point")
+        for vdd in (1.62, 1.98):
+            temps = [-40, 27, 125]
+            for levels, style in ((falling, "-"), (rising, "--")):
+                values = [levels[(1.8, t)] if t == 27 else levels[(vdd, t)] for t in temps]
+                axes.plot(np.array(temps) + offsets[corner], values, style, color=COLOURS[corner], linewidth=0.8)
+        for (vdd, temp), level in list(falling.items()) + list(rising.items()):
+            axes.plot(temp + offsets[corner], level, MARKERS[vdd], color=COLOURS[corner], markersize=5)
+
+        # each trim sample's rising threshold at the trim point
+        for log in sorted(run.glob(f"spec/trim/{corner}_sample_*/command.log")):
+            release = point_levels(log.read_text(), "release")
+            for (vdd, temp), level in release.items():
+                axes.plot(temp + offsets[corner] + 8, level, "x", color=COLOURS[corner], markersize=4, alpha=0.7)
+
+    for corner in CORNERS:
+        axes.plot([], [], "s", color=COLOURS[corner], label=corner)
+    for vdd, marker in MARKERS.items():
+        axes.plot([], [], marker, color="grey", label=f"{vdd:.2f} V")
+    axes.plot([], [], "-", color="grey", label="falling, nominal part")
+    axes.plot([], [], "--", color="grey", label="rising, nominal part")
+    axes.plot([], [], "x", color="grey", label="rising, trim samples at 27 C")
+    axes.axhline(design.TARGET_V, color="black", linewidth=0.6)
+    axes.axhline(design.TARGET_V + design.HYSTERESIS_V, color="black", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("threshold at the rail after trim (V)")
+    axes.set_title(f"Falling and rising thresholds after trim, extracted core\n{label}", fontsize=9)
+    axes.legend(fontsize=7, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.5))
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "thresholds.png")
+    plt.close(figure)
+
+
 def plot_population(population, out, label):
     columns = None
     errors = {corner: [] for corner in CORNERS}
@@ -138,6 +185,7 @@ def main():
     args = parser.parse_args()
 
     plot_trimmed(args.run, args.population, args.out, args.run_label)
+    plot_thresholds(args.run, args.out, args.run_label)
     plot_population(args.population, args.out, args.population_label)
     plot_delay(args.run, args.out, args.run_label)
     return 0
