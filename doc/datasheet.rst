@@ -326,12 +326,16 @@ comparator's noise sets, and is then read at the five supply and temperature poi
 The model's parameters come from the ``model`` bench at each corner: the divider ratio of
 every code at -40, 27 and 125 C, the bare core's offset at the five points, the noise
 estimate with the kT/C of the two 1.3 pF input networks (0.156, 0.143 and 0.172 mV at
-the input), and the raw threshold at codes 16 and 17 from a transient of the front end at
-27 C and 1.8 V. Every part carries the nominal part's drift.
+the input), the raw threshold at codes 16 and 17 from a transient of the front end at
+27 C and 1.8 V, and the kick residue of code 16 at the five points. Every part carries
+the nominal part's drift.
 
 The table gives the mean, sigma and extremes of the threshold error in mV at each point.
-The transistor trim of 30 mismatch samples at tt (``make trim-population``, extracted
-core) is set beside the model.
+The model's columns come from the ``make population`` recipe run with three jobs in place
+of four for the offset samples, on the extracted core, after the kick residue's drift
+went into the model. The transistor trim of 30 mismatch samples at tt
+(``make trim-population``, extracted core) is set beside the model. It was run before
+the hysteresis segment was added, which leaves the falling thresholds as they were.
 
 .. list-table::
    :header-rows: 1
@@ -343,39 +347,44 @@ core) is set beside the model.
      - model ff_hot
      - transistors tt, 30 samples
    * - 1.80 V, 27 C
-     - +0.13, 1.77, -3.30 to +3.46
-     - +0.04, 1.71, -3.26 to +3.30
-     - -0.02, 1.70, -3.39 to +3.43
+     - +0.09, 1.75, -3.29 to +3.40
+     - +0.08, 1.74, -3.25 to +3.49
+     - +0.09, 1.75, -3.45 to +3.43
      - +0.21, 1.58, -2.67 to +3.52
    * - 1.62 V, -40 C
-     - +0.24, 1.77, -3.18 to +3.57
-     - +0.02, 1.71, -3.28 to +3.28
-     - -0.34, 1.70, -3.72 to +3.10
+     - -0.14, 1.75, -3.51 to +3.17
+     - -0.31, 1.74, -3.63 to +3.10
+     - -0.66, 1.75, -4.19 to +2.68
      - -0.19, 1.64, -3.09 to +3.28
    * - 1.62 V, 125 C
-     - +0.34, 1.77, -3.09 to +3.67
-     - +0.10, 1.72, -3.20 to +3.36
-     - -0.26, 1.70, -3.64 to +3.18
+     - +1.24, 1.75, -2.13 to +4.56
+     - +1.23, 1.74, -2.10 to +4.64
+     - +0.56, 1.75, -2.98 to +3.91
      - +1.08, 1.64, -2.20 to +3.80
    * - 1.98 V, -40 C
-     - +0.42, 1.77, -3.01 to +3.75
-     - +0.11, 1.71, -3.19 to +3.37
-     - +0.14, 1.70, -3.23 to +3.58
+     - -0.54, 1.75, -3.91 to +2.77
+     - -0.80, 1.74, -4.13 to +2.61
+     - -0.55, 1.75, -4.08 to +2.79
      - -0.36, 1.62, -3.38 to +3.09
    * - 1.98 V, 125 C
-     - +0.56, 1.77, -2.87 to +3.89
-     - +0.32, 1.72, -2.99 to +3.58
-     - +0.35, 1.70, -3.02 to +3.80
+     - +1.24, 1.75, -2.13 to +4.56
+     - +1.19, 1.74, -2.13 to +4.61
+     - +1.08, 1.75, -2.46 to +4.42
      - +1.04, 1.54, -1.73 to +4.27
 
 The trimmed error is mostly the quantization of the 6 mV step, which alone gives a
 uniform spread of ±3 mV with a sigma of 1.73 mV. The model's sigma agrees with that, and
-its extremes stay within ±3.9 mV at every corner and point. The 30 transistor samples
-have a sigma of 1.54 to 1.64 mV and extremes of -3.38 and +4.27 mV. Their mean moves by
-1.3 to 1.4 mV between -40 and 125 C, while the model's moves by 0.1 to 0.2 mV, so the
-model misses about 1 mV of the drift over temperature. Its drift comes from the bare core's
-offset and the divider ratios only, and the kick residue enters at the trim point alone.
-The same shortfall shows in the ``model_agreement`` row, which stays within ±1.1 mV.
+its extremes stay within -4.19 to +4.64 mV at every corner and point. The 30 transistor
+samples have a sigma of 1.54 to 1.64 mV and extremes of -3.38 and +4.27 mV. Their mean
+moves by 1.3 to 1.4 mV between -40 and 125 C. The model's mean at tt moves by 1.4 mV at
+1.62 V and 1.8 mV at 1.98 V. Most of this drift is the kick residue of the two input
+networks, which grows from -1.81 to -2.40 mV at the tap between 1.98 V, -40 C and
+1.62 V, 125 C at tt (``model`` bench). A model with the residue at the trim point alone
+moved by only 0.1 to 0.2 mV.
+
+The rising threshold less the falling one, over the same parts, has a mean of 48.5 to
+49.6 mV and a sigma of 0.15 mV at every corner and point, with extremes of 47.8 and
+50.2 mV. It shrinks by 0.45 to 1.0 mV from -40 to 125 C.
 
 The model row takes its raw threshold from the front end rather than from the bare core,
 because the kick residue of the two input networks moves the threshold by about 6.5 mV at
@@ -472,9 +481,8 @@ out_latch schematic as its load, and stands open in signoff for that reason. The
 divider, the out_latch and the trim logic are not drawn. The noise figures are estimates,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model's drift over temperature comes from the bare core and the divider ratios, and
-misses about 1 mV of the transistors' drift between -40 and 125 C. Its population gives
-every part the nominal part's drift.
+The model's drift over temperature comes from the bare core, the divider ratios and the
+kick residue of code 16, and its population gives every part the nominal part's drift.
 
 In the current bench the trim logic is the routed netlist in the kit's standard-cell
 subcircuits with the extracted wire capacitance of each net. The cells' own netlists

@@ -225,14 +225,23 @@ Repeated values dropped from a table of figures
    output, and refuse a sample that does not hold all five points.
 
 Model short of the drift over temperature
-   The model takes its drift from the bare core's offset at the five points and the
-   divider ratios at -40, 27 and 125 C, and places the nominal part 0.6 to 1.1 mV low at
+   The model took its drift from the bare core's offset at the five points and the
+   divider ratios at -40, 27 and 125 C, and placed the nominal part 0.6 to 1.1 mV low at
    125 C and up to 0.8 mV high at -40 C against the transistor trim (``model`` bench at
    the three corners, extracted core). The 30-sample transistor trim shows the same drift
-   in its mean, 1.3 to 1.4 mV from -40 to 125 C, where the model's mean moves by 0.1 to
+   in its mean, 1.3 to 1.4 mV from -40 to 125 C, where the model's mean moved by 0.1 to
    0.2 mV.
-   The kick residue is taken at the trim point only. The row is met with that error in
-   it, and the datasheet states it.
+   The kick residue was taken at the trim point only.
+   Copies of the ``residue`` deck at the five points (tt, extracted core) put the residue
+   of code 16 at -1.68 mV at 1.62 V, -40 C and -2.11 mV at 1.62 V, 125 C, which is 1.3 mV
+   at the rail, the drift that the model missed. The residue also depends on the
+   decisions before it. After released decisions it lies about 0.3 mV lower at the tap
+   than after asserted ones, and with S_h on it lies 0.07 mV lower again. The model bench
+   now reads the residue at the five points after released decisions, as a falling read
+   sees it, and adds its change from the trim point to the offset drift. It reads it once
+   more with S_h on after asserted decisions for the rising threshold. The nominal part
+   then lies within -0.31 to +0.60 mV of the transistor trim at the three corners, and
+   its rising threshold within -0.92 to +0.65 mV (``model`` bench, extracted core).
 
 Flow under a parallel make
    The first CI run on a clean clone failed after 2 s: ``make -j 2 layout logic`` handed

@@ -34,6 +34,36 @@ def _point_key(vdd, temp):
     return f"{vdd:.2f}V {temp:g}C"
 
 
+def _temperature_table(data, name):
+    if not isinstance(data[name], dict):
+        raise ParameterError(f"{name} is not a table of temperatures")
+    table = {}
+    for temp, value in data[name].items():
+        try:
+            key = float(temp)
+        except ValueError:
+            raise ParameterError(f"{name} temperature {temp!r} is not a number") from None
+        table[key] = _number(value, f"{name} at {temp} C")
+    for temp in TEMPERATURES:
+        if float(temp) not in table:
+            raise ParameterError(f"no {name} at {temp} C")
+    return table
+
+
+def _point_table(data, name):
+    if not isinstance(data[name], dict):
+        raise ParameterError(f"{name} is not a table of points")
+    table = {key: _number(value, f"{name} at {key}") for key, value in data[name].items()}
+    if _point_key(*TRIM_POINT) not in table:
+        raise ParameterError(f"no {name} at the trim point {_point_key(*TRIM_POINT)}")
+    return table
+
+
+def _interpolate(table, temp):
+    temps = sorted(table)
+    return float(np.interp(temp, temps, [table[t] for t in temps]))
+
+
 @dataclass(frozen=True)
 class Parameters:
     corner: str
@@ -44,13 +74,19 @@ class Parameters:
     network_capacitance_f: float  # tap and twin capacitors, one each
     front_end_threshold_v: float  # raw rail threshold at the middle code, 27 C, 1.8 V
     front_end_step_v: float       # that threshold less the next code's
+    string_ohms: dict             # temperature -> R_tot, rail to vss, flag low
+    hysteresis_ohms: dict         # temperature -> R_h at the foot of the string
+    switch_ohms: dict             # "1.80V 27C" -> on-resistance of S_h, gate at the core supply
+    residues_v: dict              # "1.80V 27C" -> kick residue at the middle code, S_h off, flag released
+    release_residue_v: float      # the same with S_h on and the flag asserted, trim point
     offset_sigma_v: float = 0.0
     source: dict = field(default_factory=dict)
 
     @classmethod
     def from_dict(cls, data):
         required = ["corner", "reference_v", "ratios", "offsets_v", "noise_v", "network_capacitance_f",
-                    "front_end_threshold_v", "front_end_step_v"]
+                    "front_end_threshold_v", "front_end_step_v", "string_ohms", "hysteresis_ohms", "switch_ohms",
+                    "residues_v", "release_residue_v"]
         missing = [name for name in required if name not in data]
         if missing:
             raise ParameterError(f"missing parameters: {', '.join(missing)}")
@@ -87,6 +123,11 @@ class Parameters:
             network_capacitance_f=_number(data["network_capacitance_f"], "network_capacitance_f"),
             front_end_threshold_v=_number(data["front_end_threshold_v"], "front_end_threshold_v"),
             front_end_step_v=_number(data["front_end_step_v"], "front_end_step_v"),
+            string_ohms=_temperature_table(data, "string_ohms"),
+            hysteresis_ohms=_temperature_table(data, "hysteresis_ohms"),
+            switch_ohms=_point_table(data, "switch_ohms"),
+            residues_v=_point_table(data, "residues_v"),
+            release_residue_v=_number(data["release_residue_v"], "release_residue_v"),
             offset_sigma_v=_number(data.get("offset_sigma_v", 0.0), "offset_sigma_v"),
             source=dict(data.get("source", {})),
         )
@@ -114,6 +155,11 @@ class Parameters:
             "network_capacitance_f": self.network_capacitance_f,
             "front_end_threshold_v": self.front_end_threshold_v,
             "front_end_step_v": self.front_end_step_v,
+            "string_ohms": {f"{temp:g}": value for temp, value in sorted(self.string_ohms.items())},
+            "hysteresis_ohms": {f"{temp:g}": value for temp, value in sorted(self.hysteresis_ohms.items())},
+            "switch_ohms": dict(self.switch_ohms),
+            "residues_v": dict(self.residues_v),
+            "release_residue_v": self.release_residue_v,
             "offset_sigma_v": self.offset_sigma_v,
             "source": dict(self.source),
         }
@@ -132,6 +178,29 @@ class Parameters:
             raise ParameterError(f"front-end threshold {self.front_end_threshold_v} V is not near 3 V")
         if not 0 < self.front_end_step_v < 0.05:
             raise ParameterError(f"front-end step {self.front_end_step_v} V is not a small positive step")
+
+        # string, R_h and S_h
+        for temp, ohms in self.string_ohms.items():
+            if not 100e3 < ohms < 1e6:
+                raise ParameterError(f"string of {ohms:.4g} ohm at {temp:g} C is not near 400 kohm")
+        for temp, ohms in self.hysteresis_ohms.items():
+            if not 0 < ohms < 0.05 * _interpolate(self.string_ohms, temp):
+                raise ParameterError(f"R_h of {ohms:.4g} ohm at {temp:g} C is not a small positive share of the string")
+        least = min(self.hysteresis_ohms.values())
+        for key, ohms in self.switch_ohms.items():
+            if not 0 < ohms < 0.25 * least:
+                raise ParameterError(f"S_h of {ohms:.4g} ohm at {key} is not a small positive share of R_h")
+
+        # kick residues, a few mV at the tap
+        for key, value in list(self.residues_v.items()) + [("the trim point with S_h on", self.release_residue_v)]:
+            if not abs(value) < 0.02:
+                raise ParameterError(f"kick residue {value} V at {key} is not within 20 mV")
+
+        # every point of the offsets has its switch and residue
+        for name, table in (("switch_ohms", self.switch_ohms), ("residues_v", self.residues_v)):
+            missing = sorted(set(self.offsets_v) - set(table))
+            if missing:
+                raise ParameterError(f"no {name} at {', '.join(missing)}")
 
 
 def keep_probability(flag_probability):
@@ -167,6 +236,10 @@ class Model:
         ratio_step = (parameters.reference_v + self.front_end_offset_v) * (u[middle] - u[middle + 1])
         self.step_scale = parameters.front_end_step_v / ratio_step
 
+        # tap offset of a rising read against a falling one, from S_h and the asserted decisions before it
+        trim_residue = parameters.residues_v[_point_key(*TRIM_POINT)]
+        self.release_offset_v = trim_residue - parameters.release_residue_v
+
     def ratio(self, code, temp):
         if not 0 <= code < design.CODES:
             raise ValueError(f"code {code} outside 0..{design.CODES - 1}")
@@ -179,6 +252,31 @@ class Model:
         if key not in self.p.offsets_v:
             raise ParameterError(f"no offset at {key}")
         return self.p.offsets_v[key] - self.offset_trim
+
+    def residue_drift(self, vdd, temp):
+        """Effective input offset of the kick residue at a point less that at the trim point.
+
+        A residue that pulls the tap below ref at the decision asserts the flag early,
+        so it enters as an offset of the opposite sign.
+        """
+        key = _point_key(vdd, temp)
+        if key not in self.p.residues_v:
+            raise ParameterError(f"no kick residue at {key}")
+        return self.p.residues_v[_point_key(*TRIM_POINT)] - self.p.residues_v[key]
+
+    def hysteresis_share(self, vdd, temp):
+        """R_eff / R_tot, with R_eff = R_h less R_h in parallel with the switch."""
+        key = _point_key(vdd, temp)
+        if key not in self.p.switch_ohms:
+            raise ParameterError(f"no switch resistance at {key}")
+        hysteresis = _interpolate(self.p.hysteresis_ohms, temp)
+        switch = self.p.switch_ohms[key]
+        return hysteresis ** 2 / (hysteresis + switch) / _interpolate(self.p.string_ohms, temp)
+
+    def released_ratio(self, code, vdd, temp):
+        """Tap ratio of a code with S_h on."""
+        share = self.hysteresis_share(vdd, temp)
+        return (self.ratio(code, temp) - share) / (1 - share)
 
     def input_noise(self, temp=TRIM_POINT[1]):
         """Comparator noise with kT/C of the tap and twin networks."""
@@ -196,8 +294,20 @@ class Model:
         ratio_distance = (self.p.reference_v + self.front_end_offset_v) * (1 / k_trim - 1 / self.ratio(middle, trim_temp))
         at_trim = self.p.front_end_threshold_v + self.step_scale * ratio_distance
 
-        # drift of the ratio and of the offset, then the part's own offset
-        return at_trim * k_trim / k + (self.offset_drift(vdd, temp) + offset) / k
+        # drift of the ratio, the offset and the kick residue, then the part's own offset
+        drift = self.offset_drift(vdd, temp) + self.residue_drift(vdd, temp)
+        return at_trim * k_trim / k + (drift + offset) / k
+
+    def release(self, code, vdd=TRIM_POINT[0], temp=TRIM_POINT[1], offset=0.0):
+        """Rising rail threshold of a code with the flag asserted.
+
+        The tap trips at the level of a falling read, moved by the difference in kick
+        residue that S_h and the asserted decisions before the trip make, and the rail
+        reaches it through the released ratio.
+        """
+        k = self.ratio(code, temp)
+        level = self.threshold(code, vdd, temp, offset) * k + self.release_offset_v
+        return level / self.released_ratio(code, vdd, temp)
 
     def flag_probability(self, rail, code, offset=0.0, vdd=TRIM_POINT[0], temp=TRIM_POINT[1]):
         sigma_rail = self.input_noise(temp) / self.ratio(code, temp)
@@ -246,8 +356,8 @@ def model_search(model, draws, rail=design.TRIM_RAIL_V, offset=0.0):
     return search(lambda code, index: model.decide(rail, code, draws[index], offset))
 
 
-def population(model, count, seed, points, rail=design.TRIM_RAIL_V):
-    """Trimmed rail error of count parts at each (vdd, temp) point, with offsets and votes drawn."""
+def trimmed_parts(model, count, seed, rail=design.TRIM_RAIL_V):
+    """Codes and input offsets of count parts after the search, with offsets and votes drawn."""
     if count < 1:
         raise ValueError("no parts")
     rng = np.random.default_rng(seed)
@@ -261,8 +371,28 @@ def population(model, count, seed, points, rail=design.TRIM_RAIL_V):
         p = 0.5 * np.vectorize(math.erfc)(-(thresholds - rail) * ratios / sigma / math.sqrt(2))
         votes = rng.binomial(VOTES, p)
         codes = np.where(votes >= KEEP, trial, codes)
+    return codes, offsets
 
+
+def trimmed_errors(model, codes, offsets, points):
+    """Falling threshold less the target of each part at each (vdd, temp) point."""
     errors = {}
     for vdd, temp in points:
-        errors[(vdd, temp)] = np.array([model.threshold(int(c), vdd, temp, o) for c, o in zip(codes, offsets)]) - design.TARGET_V
-    return codes, errors
+        thresholds = np.array([model.threshold(int(c), vdd, temp, o) for c, o in zip(codes, offsets)])
+        errors[(vdd, temp)] = thresholds - design.TARGET_V
+    return errors
+
+
+def hysteresis(model, codes, offsets, points):
+    """Rising less falling threshold of each part at each (vdd, temp) point."""
+    spans = {}
+    for vdd, temp in points:
+        spans[(vdd, temp)] = np.array([model.release(int(c), vdd, temp, o) - model.threshold(int(c), vdd, temp, o)
+                                       for c, o in zip(codes, offsets)])
+    return spans
+
+
+def population(model, count, seed, points, rail=design.TRIM_RAIL_V):
+    """Trimmed rail error of count parts at each (vdd, temp) point, with offsets and votes drawn."""
+    codes, offsets = trimmed_parts(model, count, seed, rail)
+    return codes, trimmed_errors(model, codes, offsets, points)

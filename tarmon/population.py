@@ -58,7 +58,8 @@ def main(argv=None):
 
     sigmas = offset_sigmas(args.offsets)
     rows = []
-    print(f"model population, {args.parts} parts a corner, seed {args.seed}; trimmed error in mV: mean sigma min max")
+    print(f"model population, {args.parts} parts a corner, seed {args.seed}; "
+          "trimmed error and hysteresis in mV: mean sigma min max")
     for path in args.parameters:
         parameters = model.Parameters.load(path)
         if parameters.corner not in sigmas:
@@ -66,7 +67,9 @@ def main(argv=None):
         data = parameters.to_dict()
         data["offset_sigma_v"] = sigmas[parameters.corner]
         corner_model = model.Model(model.Parameters.from_dict(data))
-        codes, errors = model.population(corner_model, args.parts, args.seed, trim.POINTS)
+        codes, offsets = model.trimmed_parts(corner_model, args.parts, args.seed)
+        errors = model.trimmed_errors(corner_model, codes, offsets, trim.POINTS)
+        spans = model.hysteresis(corner_model, codes, offsets, trim.POINTS)
 
         print(f"{parameters.corner}: offset sigma {1e3 * sigmas[parameters.corner]:.2f} mV, "
               f"input noise {1e3 * corner_model.input_noise():.3f} mV, codes {codes.min()} to {codes.max()}")
@@ -80,13 +83,18 @@ def main(argv=None):
                     print(f"  trim {len(measured):2d} {point[0]:.2f} V {point[1]:4d} C  {summary(measured[:, index])}")
         every = 1e3 * np.concatenate([errors[p] for p in trim.POINTS])
         print(f"  model, every point: {summary(every)}, worst {model.worst(every):+.2f}")
+        for point in trim.POINTS:
+            print(f"  hysteresis {point[0]:.2f} V {point[1]:4d} C  {summary(1e3 * spans[point])}")
         for part in range(args.parts):
-            rows.append([parameters.corner, part, int(codes[part])] + [f"{1e3 * errors[p][part]:.4f}" for p in trim.POINTS])
+            rows.append([parameters.corner, part, int(codes[part])]
+                        + [f"{1e3 * errors[p][part]:.4f}" for p in trim.POINTS]
+                        + [f"{1e3 * spans[p][part]:.4f}" for p in trim.POINTS])
 
     if args.csv:
         with open(args.csv, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["corner", "part", "code"] + [f"error_mv_{v:.2f}V_{t}C" for v, t in trim.POINTS])
+            writer.writerow(["corner", "part", "code"] + [f"error_mv_{v:.2f}V_{t}C" for v, t in trim.POINTS]
+                            + [f"hysteresis_mv_{v:.2f}V_{t}C" for v, t in trim.POINTS])
             writer.writerows(rows)
     return 0
 

@@ -48,9 +48,9 @@ Every planted fault is caught in the same run: trim steps sized for 5 mV fail tr
 
 ## Model
 
-`tarmon/model.py` places the falling threshold of code c at the rail from the divider's tap ratio k(c, T), the reference and the effective input offset. At the trim point (27 °C, 1.8 V) it takes the raw threshold of code 16 and its step to code 17 from a front-end transient (divider, twin, comparator, latch and the bench's vref network), so the kick residue of the two input networks is in it, and it spaces the other codes by the ratios. Away from the trim point the threshold moves with k(c, T) and with the bare core's offset drift at each supply and temperature point. The comparator's noise, with the kT/C of the two input networks, sets the chance that a decision asserts at a given distance from the trip, and the binomial tail of 9 or more of 16 sets the chance that a bit is kept. The search is the logic's own: 24 decisions a bit, of which the first 8 settle and are not counted.
+`tarmon/model.py` places the falling threshold of code c at the rail from the divider's tap ratio k(c, T), the reference and the effective input offset. At the trim point (27 °C, 1.8 V) it takes the raw threshold of code 16 and its step to code 17 from a front-end transient (divider, twin, comparator, latch and the bench's vref network), so the kick residue of the two input networks is in it, and it spaces the other codes by the ratios. Away from the trim point the threshold moves with k(c, T), with the bare core's offset drift at each supply and temperature point, and with the drift of the kick residue, read at code 16 at each point as `benches/residue.sp` reads it, after released decisions as a falling read sees it. The rising threshold of code c, with the flag asserted, comes from the same trip level at the tap through the released ratio k'(c) = (k(c) − r)/(1 − r), where r = R_eff/R_tot and R_eff is R_h less R_h in parallel with S_h's on-resistance. R_tot and R_h are taken at −40, 27 and 125 °C, and the on-resistance at the five points, since S_h's gate swings to the core supply. The trip level moves by the difference between the kick residue after asserted decisions with S_h on and that after released decisions with S_h off, both at the trim point. The comparator's noise, with the kT/C of the two input networks, sets the chance that a decision asserts at a given distance from the trip, and the binomial tail of 9 or more of 16 sets the chance that a bit is kept. The search is the logic's own: 24 decisions a bit, of which the first 8 settle and are not counted.
 
-The `model` bench (`tarmon/model_bench.py`) runs these block simulations at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes them to `model_parameters.json` in its run folder, runs the transistor trim of the nominal part as the `trim` bench does, and prints the model's threshold less the transistors' at the five points (`agreement_mv`) with both codes. `TARMON_MODEL_OFFSET=bare` swaps the front-end threshold and step for the bare core's offset (`make model-bare`). `tarmon/population.py` draws 10,000 parts a corner with a fixed seed and the extracted core's offset sigma (`make population`), and `make trim-population` runs the transistor trim of 30 samples at tt beside it. Their results are in `doc/datasheet.rst`. The unit tests in `tests/test_model.py` hold known answers for an ideal divider, planted step and sign errors, worst picks in both orders and refused parameter files.
+The `model` bench (`tarmon/model_bench.py`) runs these block simulations at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, writes them to `model_parameters.json` in its run folder, runs the transistor trim of the nominal part as the `trim` bench does, and prints the model's threshold less the transistors' at the five points (`agreement_mv`) with both codes. Beside it at each point it prints the transistors' rising less falling threshold (`hysteresis_mv`) and the model's rising threshold less theirs (`hysteresis_agreement_mv`). `TARMON_MODEL_OFFSET=bare` swaps the front-end threshold and step for the bare core's offset and leaves out the kick residue (`make model-bare`). `tarmon/population.py` draws 10,000 parts a corner with a fixed seed and the extracted core's offset sigma (`make population`), and `make trim-population` runs the transistor trim of 30 samples at tt beside it. Their results are in `doc/datasheet.rst`. The population also gives the spread of the hysteresis at each point. The unit tests in `tests/test_model.py` and `tests/test_model_bench.py` hold known answers for an ideal divider with and without hysteresis, planted step and sign errors, worst picks in both orders and refused parameter files.
 
 ## Flow and the logic in the current bench
 
