@@ -176,6 +176,19 @@ ngspice control blocks
    the first ``divider_op`` run with hysteresis. Benches use letter-first names, numeric
    loop cases, explicit plot names, and ``set`` variables read back by literal names.
 
+Out_latch state flips for a nanosecond
+   In carried reads at tt, the out_latch's state pair flipped in one time step of 0.3 to
+   0.6 ns on a decision of small overdrive that cleared the flag, with neither its set
+   nor its clear input active, and was put back by the clear within about a nanosecond.
+   The flag showed a 1 ns pulse, once in about 400 cycles, with the largest step at 10 ns
+   and again at 1 ns, and with Gear integration. Nothing drives that pair at that instant,
+   and at reltol 1e-4 or 3e-4 or trtol 1 the same sequence ran with no short pulse, so
+   the flip is numerical (scratch runs of the chatter search and holds). A carried read
+   samples each decision 5 ns before the next edge and never sees such a pulse, but the
+   ``chatter`` bench counts every edge, so it runs at reltol 3e-4, which costs it 2.8
+   times the CPU. ngspice takes no change of reltol between a ``stop`` and a ``resume``,
+   so the whole bench runs at it.
+
 Icarus runs once in a process
    In ``d_cosim``, Icarus refuses a second analysis in the same process ("This VVP
    simulation has already run and can not be reused"), even in a newly loaded circuit,

@@ -14,6 +14,10 @@ OFFSETS_MV = [10, 3, 1, -1, -3, -10]
 NEAR_MV = 1
 CYCLES = 50
 
+# at the default reltol of 1e-3 the out_latch's state pair was seen to flip for about 1 ns on
+# a decision of small overdrive, which this bench would count as two edges; 3e-4 holds it
+ACCURACY = [".options reltol=3e-4"]
+
 
 def events(time, flag, core, offset):
     """Flag edges in one hold, and whether the hold ends at the wrong level.
@@ -43,7 +47,8 @@ def main():
             ng = Ngspice(log=log)
             for line in SETUP:
                 ng.command(line)
-            ng.circuit(["* tarmon chatter"] + header_lines() + analog_lines(vdd, nominal) + fixed_code_lines(design.MIDDLE_CODE, vdd))
+            ng.circuit(["* tarmon chatter"] + header_lines() + analog_lines(vdd, nominal)
+                       + fixed_code_lines(design.MIDDLE_CODE, vdd) + ACCURACY)
 
             def apply(level):
                 ng.command(f"alter vrail dc={level:.6f}")

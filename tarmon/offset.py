@@ -130,7 +130,13 @@ class CarriedReader:
         raise MeasurementError(f"the flag did not turn {'on' if wanted else 'off'} at {level:.6g} "
                                f"within {self.turn} decisions")
 
-    def __call__(self):
+    def __call__(self, turn=None):
+        """Reads the decisions after the pending level has settled.
+
+        A held flag keeps the first decision that turns it, and every read of a part
+        with hysteresis approaches its level from the side it starts on, so with turn
+        given the read stops at the first decision equal to turn.
+        """
         if self.pending is None:
             raise MeasurementError("no level was applied before the read")
         if self.decision is None:
@@ -138,8 +144,18 @@ class CarriedReader:
         else:
             start = self.decision + self.settle(self.pending - self.level)
             decisions = list(range(start, start + self.reads))
-        verdicts = self._advance(decisions)
-        self.history.append((self.pending, decisions, verdicts))
+        if turn is None or self.decision is None:
+            read = decisions
+            verdicts = self._advance(decisions)
+        else:
+            read, verdicts = [], []
+            for decision in range(self.decision + 1, decisions[-1] + 1):
+                read.append(decision)
+                verdicts += self._advance([decision])
+                if verdicts[-1] == turn:
+                    break
+            read, verdicts = read[-self.reads:], verdicts[-self.reads:]
+        self.history.append((self.pending, read, verdicts))
         self.level = self.pending
         self.pending = None
         return verdicts
@@ -149,7 +165,7 @@ class CarriedReader:
         if self.lift and self.state is not False:
             self.turn_to(False, level + self.lift)
         self.apply(level)
-        return verdict(self())
+        return verdict(self(turn=True if self.lift else None))
 
     def held(self, level):
         """Rising read: True where an asserted flag stays asserted at level."""
@@ -158,7 +174,7 @@ class CarriedReader:
         if self.state is not True:
             self.turn_to(True, level - self.lift)
         self.apply(level)
-        return all(self())
+        return all(self(turn=False))
 
     def hold(self, level, cycles):
         """Holds level for the next cycles decisions; returns that stretch of waveform and the decisions."""

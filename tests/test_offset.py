@@ -243,6 +243,35 @@ class CarriedWithHysteresis(Simulated):
         finally:
             reader.close()
 
+    def test_read_stops_at_the_first_turn(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
+        reader = self.reader()
+        try:
+            self.assertFalse(reader.asserted(1.01))
+            start = reader.decision
+            window_end = start + reader.settle(0.99 - 1.01) + reader.reads - 1
+            self.assertTrue(reader.asserted(0.99))
+            self.assertLess(reader.decision, window_end)
+            self.assertTrue(reader.history[-1][2][-1])
+
+            # the same level read with the whole window gives the same verdict
+            self.assertFalse(reader.asserted(1.01))
+            reader.apply(0.99)
+            self.assertTrue(any(reader()))
+        finally:
+            reader.close()
+
+    def test_read_near_the_threshold_waits_for_the_whole_window(self):
+        self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
+        reader = self.reader()
+        try:
+            self.assertFalse(reader.asserted(1.002))
+            start = reader.decision
+            self.assertFalse(reader.asserted(1.0012))
+            self.assertEqual(reader.decision, start + reader.settle(1.0012 - 1.002) + reader.reads - 1)
+        finally:
+            reader.close()
+
     def test_hold_returns_its_own_stretch(self):
         self.ng.circuit(hysteresis_circuit(1.0011, 1.0517))
         reader = self.reader()
