@@ -42,6 +42,9 @@ xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarm
 cflag flag 0 20f
 
 .save v(rail) v(trim_run) v(flag) v(core) v(xdut.xlatch.hold_b) v(xdut.xdivider.hyst)
+
+* klu runs this deck about a sixth faster than sparse, with the same figures
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

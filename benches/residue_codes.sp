@@ -39,6 +39,9 @@ xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarm
 cflag flag 0 20f
 
 .save v(xdut.tap) v(xdut.ref)
+
+* klu runs this deck about a sixth faster than sparse, with the same figures
+.options klu
 .control
 * the rail level of code c is nominal(c) less three times tap minus reference at the
 * decision instant, averaged over the edges of cycles 8 and 9

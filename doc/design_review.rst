@@ -173,7 +173,12 @@ apply; the core check's behaviour with no bias current is in R1.
      - Hysteresis, when it comes, shorts a bottom segment of the string while the flag is
        asserted.
      - Model and RTL test over codes 0 to 31.
-     - Not built; hysteresis is later work and stays in ``signoff/pending``.
+     - Built as planned: S_h shorts R_h at the foot of the string at every code, so no
+       code runs out (``divider_op`` with the flag high, H4 below). The model gives every
+       code of an ideal divider its nominal hysteresis at the five points, 54.1 mV at
+       code 0 down to 46.3 mV at code 31 (``tests/test_model.py``). The RTL bench's
+       parts cover codes 0 to 31, with trim_run high and so hysteresis off, as in the
+       search.
    * - S1
      - moderate
      - After a finished search, trim_run falls while the logic's clock is gated, so no
@@ -192,8 +197,9 @@ apply; the core check's behaviour with no bias current is in R1.
      - ``signoff run signoff/core.toml`` simulates the offset bench on Magic's extraction
        of the comparator and tail mirror, with the out_latch schematic as its load:
        sigma 1.78, 1.77, 1.83 mV and mean +0.31, +0.31, +0.32 mV at tt, ss_cold, ff_hot
-       (30 samples). Signoff judges the row unmet because the load is not drawn, so it
-       stays in ``signoff/pending`` with a ``tool:`` reason. On the schematic the same
+       (30 samples). Signoff judges the row unmet because the load is not drawn, as its
+       manual says, so it stays in ``signoff/pending`` until the out_latch is drawn (D1
+       below). On the schematic the same
        bench gives sigma 1.53, 1.50, 1.62 mV and mean +0.10, +0.06, +0.12 mV
        (``make offset-corners``, which keeps the schematic leaves).
 
@@ -516,10 +522,130 @@ about 2.4 times the input in 250 ps of preamplification, while the static gain h
 at tt (``noise`` bench). For reference, the ``noise`` row's ``.noise`` estimate of the
 comparator is 0.187, 0.128 and 0.280 mV at the three corners.
 
+Over 200 fixed-seed samples at tt (``signoff sim signoff/tarmon.toml offset`` and
+``offset_plain`` with ``--schematic --samples 200``, run outside CI), the offset sigma is
+1.594 mV for the comparator and 1.798 mV for the conventional cell, with means of +0.161
+and +0.065 mV. The ratio is 0.887, and its 95 % interval from the F distribution with 199
+and 199 degrees of freedom is 0.772 to 1.020 (a bootstrap with a fixed seed, pairing the
+samples by seed, gives 0.772 to 1.018). The paired offsets are uncorrelated (r = -0.006).
+The comparator's offset is about 11 % lower, but 200 samples still do not resolve the
+improvement at 95 %. Each run took about 23 CPU-minutes.
+
 In the conventional cell P and Q rise above the core for about 0.3 ns after the clock
-edge, to 2.68, 2.40 and 2.82 V at tt, ss_cold and ff_hot (``plain_step``). A scratch
-rerun of ``plain_step`` at tt with reltol 1e-5, vntol 1e-7 and a 5 ps largest step gave
-the same 2.68 V, so it is not a step-size artefact. Its cause was not traced, and the
-conventional cell's figures above carry it. In the comparator P and Q
-start from about 1.3 V and stay below the core (1.76 V at most at tt, ``comparator_step``
-at 10 mV).
+edge, to 2.68, 2.40 and 2.82 V at tt, ss_cold and ff_hot (``plain_step``). The input pair
+turns on from below threshold while P and Q float, and the kit's quasi-static charge
+model (xpart = 0) takes 40 % of the pair's new channel charge, about 10 fC, from the
+drains, which hold about 10 fF. Scratch copies of ``plain_step`` changed one suspect at a
+time. Giving the pair's channel charge wholly to its source took the peak to 1.83, 1.64
+and 2.02 V at the three corners. Zero junction areas on the six devices at P and Q, zero
+overlap in S1 and S2, or the latch NMOS gates held at the core each left it within 0.03 V
+at tt. The kit's non-quasi-static option still gave 2.42, 2.17 and 2.64 V. The cell is
+therefore right as drawn in its schematic, and its figures above stand. Without the
+overshoot its decision delay moves by under 20 ps. The comparator takes the same kick, from
+1.33 to 1.72 V at tt in a scratch copy of ``comparator_step``, and its P and Q stay below
+the core (1.76 V at most at tt, ``comparator_step`` at 10 mV) only because the loads hold
+them lower before the edge.
+
+Review of the hysteresis plan and of the built macro
+-----------------------------------------------------
+
+The plan's sections on hysteresis and on the drawn blocks were read against the built
+macro by one reviewer with no part in either, and the built macro was reviewed on its
+netlists, its CI run and the power-up and falling waveforms. Figures are from the CI run
+named in the README unless a row names another run. H1 and H6 are answered by the drawing
+of the out_latch and the divider, which has not been done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 22 20 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Result
+   * - H1
+     - serious
+     - Once the divider and out_latch are drawn, the faults that patch their generators
+       would no longer reach the extracted netlists that the rows simulate.
+     - A layout script takes its sizes from the generator that writes the schematic, and
+       a fault's build remakes the layout.
+     - ``signoff run signoff/tarmon.toml --only faults`` after each block is drawn.
+     - Open until the blocks are drawn. Both blocks are still schematics, so both
+       faults act on the netlists that the rows simulate, and CI catches them.
+   * - H2
+     - moderate
+     - With the rail at a code's nominal threshold the flag asserts and S_h shorts R_h,
+       so the residue, residue_codes and settling benches read the rising threshold.
+     - Those benches and ``mux`` hold trim_run high, which turns hysteresis off.
+     - ``residue`` at tt, once with trim_run low.
+     - RESIDUE_RESULT
+   * - H3
+     - moderate
+     - A lift above V_R after every read and a rising read at all five points of every
+       sample would bring a trim sample to about 1,500 cycles, and CI to 45 to 50
+       minutes.
+     - Lift only after an asserted read. Read V_R at 0.5 mV at the trim point for each
+       sample, and at all five points only for the nominal part in the model bench.
+     - CPU of one trim sample; the whole CI run.
+     - CPU_RESULT
+   * - H4
+     - minor
+     - Two string units (3.69 kohm) would give 59.7, 56.9 and 54.3 mV at codes 0, 16 and
+       31, not 50.
+     - R_h near 3.2 kohm, sized for 50 mV at code 16.
+     - ``divider_op`` with the flag high at codes 0, 16 and 31.
+     - H4_RESULT
+   * - H5
+     - minor
+     - With hysteresis, the release printed as an error would sit about 55 mV above
+       3.000 V and not be an error.
+     - The monitor compares the release with the nominal V_R of code 16.
+     - Unit cases with a known hysteresis; the function row at three corners.
+     - H5_RESULT
+   * - H6
+     - minor
+     - Gates for ``hyst`` drawn in the hand-written macro would never be drawn or
+       extracted.
+     - ``hyst`` = flag and not trim_run, made inside the divider leaf beside S_h, with
+       ``flag`` and ``trim_run`` as divider pins.
+     - LVS of the divider, once it is drawn.
+     - The inverter and NOR (``Mhyst_inverter``, ``Mhyst_nor``) and S_h are devices of
+       the divider schematic, typed out by ``xschem/make_divider.py``. The LVS test
+       waits for the divider's layout.
+   * - D1
+     - moderate
+     - The core's offset row stood in ``signoff/pending`` with a 'tool:' reason, while
+       signoff's manual says that a row whose bench holds an undrawn cell stays open.
+     - The reason says that the out_latch is not drawn yet, and the row closes when it
+       is.
+     - ``signoff run signoff/core.toml`` ends in SIGNOFF PASS once the out_latch is drawn.
+     - D1_RESULT
+   * - D2
+     - minor
+     - The conventional Strong Arm's P and Q overshoot the core by up to 0.9 V, with no
+       cause traced.
+     - Trace it; mend the cell if it is wrong.
+     - ``plain_step`` with P and Q plotted, and one failure note.
+     - Traced to the pair's channel charge, which the kit's quasi-static model takes 40 %
+       from the floating drains when the pair turns on. Junction areas and
+       bootstrapping through the latch are ruled out. The cell is right and was not
+       changed, so the comparison's figures stand (see the comparison below and the
+       failure note).
+   * - D3
+     - minor
+     - The transistors' post-trim mean moves 1.3 to 1.4 mV from -40 to 125 C, the
+       model's only 0.1 to 0.2 mV, because the model takes the kick residue at the trim
+       point only.
+     - The model takes the residue's drift from block runs at the five points.
+     - ``make population`` beside ``make trim-population``.
+     - D3_RESULT
+   * - D4
+     - serious
+     - ``make`` failed on a fresh clone, because its monitor target did not build the
+       layout that ``signoff/tarmon.toml`` simulates.
+     - The monitor and design targets depend on the layout. ``.ci/run`` runs ``make``
+       and then ``make test`` on the clean clone.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - D4_RESULT

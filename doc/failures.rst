@@ -176,6 +176,28 @@ ngspice control blocks
    the first ``divider_op`` run with hysteresis. Benches use letter-first names, numeric
    loop cases, explicit plot names, and ``set`` variables read back by literal names.
 
+Late decision read in mid-swing
+   In the CI run on a clean clone of 22f1c63, one trim sample (ss_cold, sample 2) stopped
+   at 1.62 V, -40 C with a flag of 0.466 V at a read. With 0.34 mV left at the input,
+   outp and outn both fell to about 0.6 V, near the NMOS threshold at that corner, and
+   hung there for about 30 ns before they parted, so the decision landed 45 to 50 ns
+   into evaluation, just before the clock fell. The out_latch then set the flag and held
+   it, as it should. The carried reader sampled each decision 5 ns before the clock fell
+   and caught the flag in mid-swing. It now samples 4 ns after the clock falls, where the
+   latch holds the decision through precharge, as the trim logic sees it at the next
+   rising edge. A decision still unresolved when the clock falls is cleared by the reset
+   and changes nothing. The same sample then read all five points (scratch run with the
+   CI run's header and netlist).
+
+Convergence warning at a new point's first pause
+   Every carried search logs "Too many iterations without convergence" once at the first
+   pause of each new supply and temperature point, after ngspice has refused that pause's
+   breakpoint as lying in the past of the previous point's paused transient. The pause
+   itself lands within one step of its time, as the reader checks, and the message shows
+   in the passing trim, chatter and model runs of that CI run alike, so it is left as
+   seen. Neither its cause in ngspice nor any effect on the transient after it was
+   traced.
+
 Out_latch state flips for a nanosecond
    In carried reads at tt, the out_latch's state pair flipped in one time step of 0.3 to
    0.6 ns on a decision of small overdrive that cleared the flag, with neither its set

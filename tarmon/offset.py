@@ -106,10 +106,12 @@ class CarriedReader:
         if not pause - 1e-12 <= time[-1] <= pause + self.step + 1e-12:
             raise SimulationError(f"transient paused at {time[-1]:.6g} s, not within a step after {pause:.6g} s")
 
+        # read each decision just after its evaluation ends, where the latch holds it. A
+        # decision that is metastable until the clock falls settles the flag only then.
         data = {name: self.ng.vector(name) for name in [self.flag, self.supply] + self.extra}
         data["time"] = time
         self.last = data
-        samples = [period * (k + 1) - 5e-9 for k in decisions]
+        samples = [period * (k + 1) + 4e-9 for k in decisions]
         verdicts = [logic_level(at(time, data[self.flag], t), at(time, data[self.supply], t)) for t in samples]
         self.decision = decisions[-1]
         self.state = verdicts[-1]

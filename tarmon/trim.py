@@ -79,6 +79,8 @@ def analog_lines(vdd, rail):
         "cbias ibias 0 1p",
         "xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon",
         "cflag flag 0 20f",
+        # klu runs the macro about a quarter faster than sparse, with the same reads
+        ".options klu",
     ]
 
 

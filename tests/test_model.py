@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tarmon import design, model, population
+from tarmon import design, model, population, trim
 
 POINTS = ["1.80V 27C", "1.62V -40C", "1.62V 125C", "1.98V -40C", "1.98V 125C"]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -155,6 +155,15 @@ class Release(unittest.TestCase):
             self.assertAlmostEqual(m.release(code), design.nominal_release(code), delta=1e-7)
         self.assertAlmostEqual(m.release(16) - m.threshold(16), design.HYSTERESIS_V, delta=1e-7)
         self.assertGreater(m.release(0) - m.threshold(0), m.release(31) - m.threshold(31))
+
+    def test_every_code_keeps_its_hysteresis(self):
+        m = ideal_model()
+        for vdd, temp in trim.POINTS:
+            steps = [m.release(code, vdd, temp) - m.threshold(code, vdd, temp) for code in range(design.CODES)]
+            for code, step in enumerate(steps):
+                self.assertAlmostEqual(step, design.nominal_release(code) - design.nominal_threshold(code), delta=1e-6)
+                self.assertTrue(0.035 < step < 0.065)
+            self.assertTrue(all(a > b for a, b in zip(steps, steps[1:])))
 
     def test_case_file_releases_at_the_nominal_release(self):
         m = model.Model(model.Parameters.load(CASES / "model_ideal.json"))

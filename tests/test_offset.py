@@ -71,14 +71,14 @@ def lagging_circuit(threshold, high=CORE):
     ]
 
 
-def timed_circuit():
-    # the flag is high around decision 11 alone, sampled at 1195 ns
+def timed_circuit(rise=1150e-9):
+    # the flag is high for decision 11 alone, sampled at 1204 ns
     return [
         "* flag high for one cycle",
         f"vcore core 0 dc {CORE}",
         "vin in 0 dc 1.0",
         "rin in 0 1k",
-        f"vflag flag 0 pwl(0 0 1150n 0 1151n {CORE} 1250n {CORE} 1251n 0)",
+        f"vflag flag 0 pwl(0 0 {rise} 0 {rise + 1e-9} {CORE} 1250n {CORE} 1251n 0)",
     ]
 
 
@@ -122,6 +122,16 @@ class Carried(Simulated):
             self.assertEqual(reader.history[-1][1], [12, 13])
             time = self.ng.vector("time")
             self.assertAlmostEqual(time[-1], 1405e-9, delta=1e-12)
+        finally:
+            reader.close()
+
+    def test_late_decision_is_read_once_the_clock_falls(self):
+        # a decision that resolves 47 ns into evaluation 11, as a metastable one at ss_cold did
+        self.ng.circuit(timed_circuit(rise=1197e-9))
+        reader = self.reader(first=10)
+        try:
+            reader.apply(1.0)
+            self.assertEqual(reader(), [False, True])
         finally:
             reader.close()
 
