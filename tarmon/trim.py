@@ -61,10 +61,9 @@ def cosim_path(vvp):
     return relative
 
 
-def analog_lines(vdd, rail):
+def source_lines(vdd, rail):
+    """Rail, core, clock, reference and bias, each through its source impedance."""
     return [
-        f".include {ROOT}/spice/tarmon_core.spice",
-        f".include {ROOT}/spice/tarmon.spice",
         f"vrail rail_source 0 dc {rail}",
         "rrail rail_source rail 1",
         f"vsupply supply 0 dc {vdd}",
@@ -77,6 +76,14 @@ def analog_lines(vdd, rail):
         "ibias 0 ibias dc 1u",
         "rbias ibias 0 10meg",
         "cbias ibias 0 1p",
+    ]
+
+
+def analog_lines(vdd, rail):
+    return [
+        f".include {ROOT}/spice/tarmon_core.spice",
+        f".include {ROOT}/spice/tarmon.spice",
+        *source_lines(vdd, rail),
         "xdut rail core 0 vref ibias clk code0 code1 code2 code3 code4 trim_run flag tarmon",
         "cflag flag 0 20f",
         # klu runs the macro about a quarter faster than sparse, with the same reads
