@@ -8,8 +8,9 @@ of 3.000 V, which production trim places within ±15 mV from -40 to 125 C on a 1
 transmission-gate mux picks one of 32 taps. A Strong Arm comparator whose input pair
 also works as a static preamplifier during precharge compares the tap with the 1.000 V
 reference ten million times a second, and a static latch holds each decision on
-``flag``. The trim logic finds the code by a binary search with a majority of 16
-decisions at each step.
+``flag``. Once asserted, ``flag`` releases only when the rail rises through a second
+threshold about 50 mV higher. The trim logic finds the code by a binary search with a
+majority of 16 decisions at each step.
 
 Every threshold error in this datasheet is at the rail and after trim, unless it is
 marked raw. Offset and noise are at the comparator input; multiply by about three for
@@ -23,16 +24,17 @@ Block diagram
             vrail                                          vdd
               |                                             |
         +-----+------+  tap (1 pF)   +-----------------+  outp  +-------------+
-        |  divider   |-------------->| comparator      |------->| out_latch   |---> flag
-        |  one-level |               | (static preamp  |------->| detectors,  |
-        |  32:1 mux  |  ref (1 pF)   |  Strong Arm)    |  outn  | reset-hold, |
-        |  + twin    |-------------->|                 |        | core check  |
-        +-----+------+               +--+----------+---+        +------+------+
-          ^   |   ^                     |          | tail              |
-    code[4:0] vss vref            clk --+    +-----+-------+           |
-          |                                  | tail_mirror |<-- ibias  |
-   +------+--------+                         +-------------+           |
-   | tarmon_trim   |<------------------------------------------------ flag
+        |  divider   |-------------->| comparator      |------->| out_latch   |---+---> flag
+        |  one-level |               | (static preamp  |------->| detectors,  |   |
+        |  32:1 mux  |  ref (1 pF)   |  Strong Arm)    |  outn  | reset-hold, |   |
+        |  + twin    |-------------->|                 |        | core check  |   |
+        |  R_h, S_h  |<--------------------------------------------------------- flag
+        +-----+------+               +--+----------+---+        +------+------+   |
+          ^   |   ^ ^                   |          | tail              |          |
+    code[4:0] vss vref trim_run   clk --+    +-----+-------+           |          |
+          |                                  | tail_mirror |<-- ibias  |          |
+   +------+--------+                         +-------------+                      |
+   | tarmon_trim   |<---------------------------------------------------------- flag
    | search, votes |--> trim_code[4:0], trim_done
    +---------------+<-- clk, rst_n, trim_run, code_in[4:0]
 
@@ -79,7 +81,7 @@ Pins
    * - trim_run
      - input
      - core
-     - high starts and holds the trim search
+     - high starts and holds the trim search, and turns hysteresis off
    * - code_in[4:0]
      - input
      - core
@@ -87,7 +89,8 @@ Pins
    * - flag
      - output
      - core
-     - high while the rail is below the threshold
+     - asserted when the rail falls below the falling threshold, released when it rises
+       through the rising one
    * - trim_code[4:0], trim_done
      - output
      - core
@@ -162,12 +165,26 @@ block runs at the same corner. Limits are the specification's.
      - Source
    * - threshold error after trim, 8 mismatch samples, five supply and temperature points each
      - extracted
-     - -3.4 to +3.2 mV
-     - -3.9 to +2.1 mV
-     - -3.2 to +3.2 mV
+     - -1.4 to +5.6 mV
+     - -1.9 to +5.3 mV
+     - -3.0 to +3.8 mV
      - ±15 mV
      - CI, trimmed_error
-   * - raw trip and release error at code 16 (raw)
+   * - rising less falling threshold after trim, the same samples at 27 C and 1.8 V
+     - extracted
+     - 48.3 to 50.3 mV
+     - 48.3 to 49.9 mV
+     - 48.9 to 49.9 mV
+     - 35 to 65 mV
+     - CI, hysteresis
+   * - rising less falling threshold after trim, nominal part, five points
+     - extracted
+     - 48.7 to 49.4 mV
+     - 48.7 to 49.8 mV
+     - 48.7 to 49.8 mV
+     - 35 to 65 mV
+     - CI, hysteresis_points
+   * - raw trip error at code 16, and release error against the nominal rising threshold (raw)
      - extracted
      - +1.9, +8.1 mV
      - -2.1, +10.1 mV
@@ -176,15 +193,15 @@ block runs at the same corner. Limits are the specification's.
      - CI, function
    * - raw threshold at code 16, 27 C and 1.8 V (raw)
      - extracted
-     - 3.0023 V
-     - 3.0019 V
-     - 3.0023 V
+     - 3.0024 V
+     - 3.0021 V
+     - 3.0027 V
      - 
      - CI, model bench
    * - trim step at the rail, mean of 31
      - schematic divider
      - 6.00 mV
-     - 6.08 mV
+     - 6.07 mV
      - 5.92 mV
      - 5.82 to 6.18 mV
      - CI, trim_step
@@ -197,9 +214,9 @@ block runs at the same corner. Limits are the specification's.
      - CI, flag_delay
    * - power-up hold margin, healthy rail
      - extracted
-     - 49.4 ns
-     - 46.9 ns
-     - 20.4 ns
+     - 48.8 ns
+     - 47.0 ns
+     - 20.5 ns
      - ≥ 0
      - CI, powerup_hold
    * - offset sigma before trim, 30 samples
@@ -225,18 +242,39 @@ block runs at the same corner. Limits are the specification's.
      - CI, rail_current
    * - core current, trim logic idle and searching
      - extracted, logic as kit cells
-     - 9.72, 15.47 uA
+     - 9.72, 15.48 uA
      - 
      - 
      - ≤ 30 uA
      - CI, core_current
-   * - model threshold less transistors' after trim, five points
+   * - model falling threshold less transistors' after trim, five points
      - model, extracted
-     - -0.63 to +0.81 mV
-     - -0.88 to +0.78 mV
-     - -1.09 to +0.39 mV
+     - -0.11 to +0.29 mV
+     - 0.00 to +0.37 mV
+     - -0.22 to +0.24 mV
      - ±3 mV
      - CI, model_agreement
+   * - model rising threshold less transistors' after trim, five points
+     - model, extracted
+     - +0.04 to +0.52 mV
+     - -0.44 to +0.60 mV
+     - -0.26 to +0.52 mV
+     - ±3 mV
+     - CI, hysteresis_agreement
+   * - flag edges after the first assertion, rail held 1, 3 and 10 mV above and below the settled trip for 50 cycles
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI, chatter_near_trip, chatter_far
+   * - wrong flag events on each change of mode
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - CI, mode
    * - core check release, engage
      - extracted mirror
      - 1.455, 1.403 V
@@ -284,6 +322,85 @@ clock period (``doc/flag_delay.png``).
 
 .. image:: flag_delay.png
 
+Hysteresis
+----------
+
+While ``flag`` is asserted in normal operation, an NMOS switch S_h (10/0.15 um in two
+fingers) shorts a segment R_h of 3.35 kohm at the foot of the string. The divider's
+``hyst`` node drives S_h and is ``flag`` and not ``trim_run``, made by an inverter and a
+NOR gate on the core inside the divider. Shorting R_h takes the same share r of the
+string at every code, so a tap ratio k falls to (k - r)/(1 - r), and the rail must rise
+by about 50 mV more before the tap reaches the reference again. A filler segment makes R_h
+up to two string units, so the falling thresholds and their trim are as they would be
+without it. R_h is sized for 50 mV at code 16 with the switch's on-resistance at tt, and
+the step shrinks as the code rises, because R_h is a larger share of the string below a
+lower tap.
+
+The rising threshold less the falling one at the rail, from operating points of the
+divider with the flag low and high (``divider_op`` in the CI run named in the README,
+schematic divider), and the share of R_h that S_h's on-resistance leaves in circuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hysteresis, code 0
+     - 54.09 mV
+     - 54.26 mV
+     - 53.39 mV
+   * - hysteresis, code 16
+     - 49.96 mV
+     - 50.07 mV
+     - 49.38 mV
+   * - hysteresis, code 31
+     - 46.24 mV
+     - 46.30 mV
+     - 45.74 mV
+   * - S_h in parallel with R_h, share of R_h
+     - 2.6 %
+     - 2.4 %
+     - 3.7 %
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - State
+     - hyst
+     - Threshold in force
+   * - normal operation, flag released
+     - low
+     - falling threshold, trimmed
+   * - normal operation, flag asserted
+     - high
+     - rising threshold
+   * - power-up hold
+     - high
+     - rising threshold
+   * - trim search (trim_run high)
+     - low
+     - falling threshold, so that each of the 16 votes is a fresh decision
+
+Each switching of S_h moves the tap about 17 mV at the input away from the threshold, in
+the direction that confirms the decision that caused it, and the tap settles with its own
+time constant. The ``mode`` bench shows each change of mode with the code pins at 16 and
+no logic. In the CI run, at tt, ss_cold and ff_hot, a dip below the falling threshold
+in the search released the flag 2.3, 2.3 and 2.3 cycles after the rail returned 20 mV
+above it. After ``trim_run`` fell with the flag asserted, the flag held through all 20
+cycles at 25 mV above the falling threshold and released 2.3, 2.3 and 1.3 cycles after
+the rail reached 75 mV above it.
+
+The plot shows both thresholds after trim over temperature for the nominal part at each
+corner (``model`` bench, which trims the nominal part with the transistors), and each
+trim sample's thresholds at 27 C and 1.8 V (``trim`` bench, eight samples a corner), all
+from the CI run named in the README on the extracted core.
+
+.. image:: thresholds.png
+
 Trim procedure
 --------------
 
@@ -297,6 +414,18 @@ The part is trimmed once, at 27 C and 1.8 V.
 3. After 120 cycles ``trim_code`` holds the result and ``trim_done`` rises. ``code``
    keeps the result while ``trim_run`` stays high.
 4. Store ``trim_code`` and drive it on ``code_in``, then lower ``trim_run``.
+
+The search votes with hysteresis off. Near its threshold the part then decides in an
+alternating pattern, and the kick residue that the two input networks keep depends on
+those decisions. For the nominal part at tt, 9 of 16 votes assert up to 3.00173 V, while
+the falling threshold that the part shows in use, from a released flag, is 3.00239 V (a
+scratch run of both reads in one transient, extracted core). A code is therefore kept
+only when its falling threshold lies about 0.66 mV above the trim rail, and the trimmed
+falling threshold at 27 C falls within about -2.3 to +3.7 mV of 3.000 V rather than ±3 mV.
+The eight samples a corner of the CI run lie within -2.0 to +3.6 mV there, with means of
++1.30, +0.91 and +0.76 mV at tt, ss_cold and ff_hot. A trim rail about 0.3 mV lower
+would centre the window. The trim procedure keeps 2.997 V, and the error budget holds
+the shift.
 
 The flag is sampled on the rising clock edge one cycle after the decision that made it.
 Lowering ``trim_run`` clears the search state and ``trim_done`` and keeps ``trim_code``;
@@ -313,6 +442,13 @@ in ``make design``, tail mirror extracted, 1.455 to 1.457 V over the three corne
 valid decision. On a 10 us core ramp from 0 V, the flag is held from 0.9 V of core until
 that decision at every corner, with margins in the table above, and with a low rail it
 never falls.
+
+The hold asserts ``flag``, so ``hyst`` rises with the core and the rising threshold is in
+force from the start. A part that powers up with the rail between the two thresholds
+therefore keeps ``flag`` asserted after the hold releases, until the rail rises through
+the rising threshold. With the rail 25 mV above the falling threshold, the ``mode`` bench
+saw the flag stay asserted for 4.8, 3.9 and 5.6 us after the hold released at tt,
+ss_cold and ff_hot, to the end of its run.
 
 Trimmed population
 ------------------
@@ -331,11 +467,9 @@ the input), the raw threshold at codes 16 and 17 from a transient of the front e
 the nominal part's drift.
 
 The table gives the mean, sigma and extremes of the threshold error in mV at each point.
-The model's columns come from the ``make population`` recipe run with three jobs in place
-of four for the offset samples, on the extracted core, after the kick residue's drift
-went into the model. The transistor trim of 30 mismatch samples at tt
-(``make trim-population``, extracted core) is set beside the model. It was run before
-the hysteresis segment was added, which leaves the falling thresholds as they were.
+The model's columns come from ``make population`` and the transistor trim of 30 mismatch
+samples at tt beside them from ``make trim-population`` (extracted core), both run at
+commit 1341291 with the population step of the Makefile's recipe.
 
 .. list-table::
    :header-rows: 1
@@ -348,43 +482,45 @@ the hysteresis segment was added, which leaves the falling thresholds as they we
      - transistors tt, 30 samples
    * - 1.80 V, 27 C
      - +0.09, 1.75, -3.29 to +3.40
-     - +0.08, 1.74, -3.25 to +3.49
-     - +0.09, 1.75, -3.45 to +3.43
-     - +0.21, 1.58, -2.67 to +3.52
+     - +0.07, 1.74, -3.34 to +3.46
+     - +0.06, 1.73, -3.41 to +3.36
+     - +0.91, 1.92, -2.20 to +3.98
    * - 1.62 V, -40 C
      - -0.14, 1.75, -3.51 to +3.17
-     - -0.31, 1.74, -3.63 to +3.10
-     - -0.66, 1.75, -4.19 to +2.68
-     - -0.19, 1.64, -3.09 to +3.28
+     - -0.32, 1.74, -3.72 to +3.08
+     - -0.69, 1.73, -4.15 to +2.61
+     - +0.41, 1.90, -2.34 to +3.28
    * - 1.62 V, 125 C
      - +1.24, 1.75, -2.13 to +4.56
-     - +1.23, 1.74, -2.10 to +4.64
-     - +0.56, 1.75, -2.98 to +3.91
-     - +1.08, 1.64, -2.20 to +3.80
+     - +1.22, 1.74, -2.19 to +4.62
+     - +0.53, 1.73, -2.94 to +3.83
+     - +1.93, 1.98, -1.55 to +5.58
    * - 1.98 V, -40 C
      - -0.54, 1.75, -3.91 to +2.77
-     - -0.80, 1.74, -4.13 to +2.61
-     - -0.55, 1.75, -4.08 to +2.79
-     - -0.36, 1.62, -3.38 to +3.09
+     - -0.81, 1.74, -4.21 to +2.58
+     - -0.58, 1.73, -4.04 to +2.72
+     - +0.25, 2.00, -2.91 to +3.19
    * - 1.98 V, 125 C
      - +1.24, 1.75, -2.13 to +4.56
-     - +1.19, 1.74, -2.13 to +4.61
-     - +1.08, 1.75, -2.46 to +4.42
-     - +1.04, 1.54, -1.73 to +4.27
+     - +1.18, 1.74, -2.23 to +4.58
+     - +1.04, 1.73, -2.42 to +4.35
+     - +1.87, 1.89, -1.55 to +4.92
 
 The trimmed error is mostly the quantization of the 6 mV step, which alone gives a
 uniform spread of ±3 mV with a sigma of 1.73 mV. The model's sigma agrees with that, and
-its extremes stay within -4.19 to +4.64 mV at every corner and point. The 30 transistor
-samples have a sigma of 1.54 to 1.64 mV and extremes of -3.38 and +4.27 mV. Their mean
-moves by 1.3 to 1.4 mV between -40 and 125 C. The model's mean at tt moves by 1.4 mV at
-1.62 V and 1.8 mV at 1.98 V. Most of this drift is the kick residue of the two input
-networks, which grows from -1.81 to -2.40 mV at the tap between 1.98 V, -40 C and
-1.62 V, 125 C at tt (``model`` bench). A model with the residue at the trim point alone
-moved by only 0.1 to 0.2 mV.
+its extremes stay within -4.21 to +4.62 mV at every corner and point. The 30 transistor
+samples have a sigma of 1.89 to 2.00 mV and extremes of -2.91 and +5.58 mV. Over -40 to
+125 C their mean moves by 1.52 mV at 1.62 V and 1.62 mV at 1.98 V, and the model's at tt
+by 1.38 and 1.78 mV. Most of this drift is the kick residue of the two input networks,
+which the model reads at the five points. The transistors' mean lies about 0.8 mV above
+the model's at every point, because the search keeps a code only 0.66 mV above the trim
+rail (see Trim procedure), which the model's search does not carry.
 
-The rising threshold less the falling one, over the same parts, has a mean of 48.5 to
-49.6 mV and a sigma of 0.15 mV at every corner and point, with extremes of 47.8 and
-50.2 mV. It shrinks by 0.45 to 1.0 mV from -40 to 125 C.
+The rising threshold less the falling one has, in the model, a mean of 48.6 to 49.8 mV
+and a sigma of 0.15 mV at every corner and point. The model gives every part the same
+divider, so the sigma comes from the spread of codes alone. The 30 transistor samples,
+whose resistors carry their own mismatch, spread from 47.4 to 50.3 mV at 27 C and 1.8 V
+with a sigma of 0.79 mV.
 
 The model row takes its raw threshold from the front end rather than from the bare core,
 because the kick residue of the two input networks moves the threshold by about 6.5 mV at
@@ -445,14 +581,17 @@ The paper reports 33.8 % less offset sigma and 28.5 % less noise than its conven
 Strong Arm, post-layout in 55 nm at 1 V and 2 GHz with both sized for equal delay. Here
 the noise estimate halves, more than the paper's improvement. The 50 ns of precharge at
 10 MHz let the static gain reach 9.8 at tt (``noise`` bench), where the paper's P - Q
-reached about 2.4 times the input. The offset sigma falls by 17 to 24 %. Both cells share the
-input pair, which is sized for 1.5 mV and dominates the offset, and the ratio of two
-sigmas from 30 samples each is known only to within a factor of 0.73 to 1.36 at 90 %
-confidence, so these runs do not resolve the offset improvement from none. The static
-tail costs about 2.3 uA of core current. In the conventional cell P and Q overshoot the
-core by up to 1 V for about 0.3 ns at the clock edge (2.68 V at tt, ``plain_step``), and
-the same with tolerances a hundred times tighter. Its cause was not traced, and the
-conventional cell's figures carry it. The design review has the method and its checks.
+reached about 2.4 times the input. Over 30 samples the offset sigma falls by 17 to 24 %,
+which that many samples cannot tell from none. Over 200 samples at tt (``signoff sim``
+with ``--samples 200``, schematic, outside CI) the sigmas are 1.594 and 1.798 mV, a ratio
+of 0.887 with a 95 % interval of 0.772 to 1.020. The comparator's offset is about 11 %
+lower, and even 200 samples do not resolve that from no improvement. Both cells share the
+input pair, which is sized for 1.5 mV and dominates the offset. The static tail costs
+about 2.3 uA of core current. In the conventional cell P and Q overshoot the core by up
+to 1 V for about 0.3 ns at the clock edge (2.68 V at tt, ``plain_step``). The input pair
+turns on from below threshold while P and Q float, and the kit's quasi-static charge
+model takes 40 % of its new channel charge from the drains. The cell is right, and its
+figures stand. The design review has the method and its checks.
 
 Layout
 ------
@@ -470,19 +609,17 @@ drawn.
 Limitations
 -----------
 
-The monitor has one falling threshold. Hysteresis, a rising threshold that shorts a
-bottom segment of the string while ``flag`` is asserted, is not built yet. Until it is,
-a rail held within about 1 mV below the trip can make ``flag`` alternate (1, 1 and 4
-edges in 50 cycles at tt, ss_cold and ff_hot in the chatter bench, extracted core, CI),
-although no flag event was seen with the rail 3 or 10 mV from the trip.
-
 The offset row is measured on the extracted comparator and tail mirror with the
-out_latch schematic as its load, and stands open in signoff for that reason. The
-divider, the out_latch and the trim logic are not drawn. The noise figures are estimates,
+out_latch schematic as its load, and stands open in signoff until the out_latch is
+drawn. The divider, with R_h, S_h and the ``hyst`` gates, the out_latch and the trim
+logic are not drawn. The noise figures are estimates,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The model's drift over temperature comes from the bare core, the divider ratios and the
-kick residue of code 16, and its population gives every part the nominal part's drift.
+kick residue of code 16, and its population gives every part the nominal part's drift and
+divider. Its search decides at the falling threshold from a released flag, about 0.66 mV
+above where the transistors' votes reach 9 of 16, and its spread of the hysteresis leaves
+out the mismatch of R_h and the string.
 
 In the current bench the trim logic is the routed netlist in the kit's standard-cell
 subcircuits with the extracted wire capacitance of each net. The cells' own netlists
@@ -491,3 +628,8 @@ estimate.
 
 When ``trim_run`` rises, ``code`` shows ``trim_code`` until the first clock edge of the
 search, for up to one period. The 8 settling cycles of the first step cover it.
+
+The search votes with hysteresis off, where a part near its threshold decides in an
+alternating pattern, while in use the falling threshold is met from a released flag.
+The kick residue differs between the two histories, so the trimmed falling threshold
+leans positive by about 0.7 mV at 27 C (see Trim procedure).

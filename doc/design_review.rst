@@ -580,7 +580,13 @@ of the out_latch and the divider, which has not been done.
        so the residue, residue_codes and settling benches read the rising threshold.
      - Those benches and ``mux`` hold trim_run high, which turns hysteresis off.
      - ``residue`` at tt, once with trim_run low.
-     - RESIDUE_RESULT
+     - With trim_run high, ``residue`` at tt gives -1.84, -1.77 and -1.64 mV at codes 0,
+       16 and 31 (``signoff sim`` with the divider of commit 9637ab7), against -1.80,
+       -1.72 and -1.61 mV before hysteresis. A scratch copy with trim_run low came up from
+       its operating point with the flag already asserted, and tap less reference there
+       was -17.0, -16.2 and -15.5 mV against +0.15, +0.14 and +0.14 mV, the R_h step of
+       about 51, 49 and 47 mV at the rail. The residue figures hid the step, because the
+       deck subtracts the operating point's difference (failure note).
    * - H3
      - moderate
      - A lift above V_R after every read and a rising read at all five points of every
@@ -589,21 +595,36 @@ of the out_latch and the divider, which has not been done.
      - Lift only after an asserted read. Read V_R at 0.5 mV at the trim point for each
        sample, and at all five points only for the nominal part in the model bench.
      - CPU of one trim sample; the whole CI run.
-     - CPU_RESULT
+     - A trim sample at tt runs 616 cycles, 126 of them the search, in 3.7 CPU-minutes
+       (``signoff sim``, two samples in a row, commit 1341291), against 613 cycles and
+       4.6 minutes before hysteresis. The lifts and the rising read added about 200
+       cycles. A read that stops at the first decision that turns the flag, and KLU in
+       place of SPARSE, won them back. Stopping early moved three of one sample's five
+       falling thresholds by 0.09 to 0.28 mV, which is how well a 0.1 mV read near the
+       trip repeats. The CI run took 32.0 minutes on 8 cores, the one before those two
+       changes 36.0 (README, Run time).
    * - H4
      - minor
      - Two string units (3.69 kohm) would give 59.7, 56.9 and 54.3 mV at codes 0, 16 and
        31, not 50.
      - R_h near 3.2 kohm, sized for 50 mV at code 16.
      - ``divider_op`` with the flag high at codes 0, 16 and 31.
-     - H4_RESULT
+     - R_h is 3.35 kohm, two 0.69 by 2.43 um segments, with a 5.73 by 4.87 um filler,
+       sized with the switch's in-circuit 90 ohm at tt. ``divider_op``: 54.09, 49.96 and
+       46.24 mV at codes 0, 16 and 31 at tt, 54.26, 50.07 and 46.30 mV at ss_cold, and
+       53.39, 49.38 and 45.74 mV at ff_hot. S_h leaves 2.6, 2.4 and 3.7 % of R_h in
+       parallel, so the 3 % bound holds at ss_cold, where it was set. At ff_hot, with low
+       resistors and a hot switch, the share moves the hysteresis by about 1 %.
    * - H5
      - minor
      - With hysteresis, the release printed as an error would sit about 55 mV above
        3.000 V and not be an error.
      - The monitor compares the release with the nominal V_R of code 16.
      - Unit cases with a known hysteresis; the function row at three corners.
-     - H5_RESULT
+     - Unit cases in ``tests/test_measure.py``: a known 50 mV step gives no release
+       error, and a part without hysteresis gives -43 mV. The function row at tt,
+       ss_cold and ff_hot: trip +1.9, -2.1 and +1.9 mV, release +8.1, +10.1 and +8.1 mV
+       against the nominal rising threshold of 3.047 V.
    * - H6
      - minor
      - Gates for ``hyst`` drawn in the hand-written macro would never be drawn or
@@ -621,7 +642,9 @@ of the out_latch and the divider, which has not been done.
      - The reason says that the out_latch is not drawn yet, and the row closes when it
        is.
      - ``signoff run signoff/core.toml`` ends in SIGNOFF PASS once the out_latch is drawn.
-     - D1_RESULT
+     - The reason in ``signoff/pending`` now says so. ``signoff/core.toml`` ends in
+       SIGNOFF OPEN on that row alone, with sigma 1.78, 1.77 and 1.83 mV. The out_latch
+       is not drawn yet.
    * - D2
      - minor
      - The conventional Strong Arm's P and Q overshoot the core by up to 0.9 V, with no
@@ -640,7 +663,13 @@ of the out_latch and the divider, which has not been done.
        point only.
      - The model takes the residue's drift from block runs at the five points.
      - ``make population`` beside ``make trim-population``.
-     - D3_RESULT
+     - The model bench reads the residue of code 16 at the five points after released
+       decisions and adds its change from the trim point to the offset drift.
+       ``make population`` beside ``make trim-population`` (30 samples, tt, both at
+       commit 1341291): from -40 to 125 C the model's mean at tt moves by 1.38 and
+       1.78 mV at 1.62 and 1.98 V, the transistors' by 1.52 and 1.62 mV. The
+       transistors' mean lies about 0.8 mV above the model's at every point, which is
+       the search's vote shift described below.
    * - D4
      - serious
      - ``make`` failed on a fresh clone, because its monitor target did not build the
@@ -648,4 +677,18 @@ of the out_latch and the divider, which has not been done.
      - The monitor and design targets depend on the layout. ``.ci/run`` runs ``make``
        and then ``make test`` on the clean clone.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - D4_RESULT
+     - ``.ci/run`` on a clean clone of 1341291 with an empty HOME ran ``make``, which
+       built the netlists and the layout and ran the monitor bench at tt, and then
+       ``make test``. It passed in 32.0 minutes (``doc/ci_output.txt``).
+
+With hysteresis the trimmed error leans positive. The search votes with hysteresis off,
+where the part near its threshold decides in an alternating pattern, and the kick residue
+depends on those decisions. For the nominal part at tt, 9 of 16 votes assert up to
+3.00173 V, while its falling threshold from a released flag, as in use, is 3.00239 V
+(scratch run of both reads in one transient, extracted core). A code is kept only when
+its falling threshold lies about 0.66 mV above the trim rail, so the trimmed falling
+threshold at 27 C falls within about -2.3 to +3.7 mV. The CI run's 24 samples lie within
+-2.0 to +3.6 mV there, with means of +1.30, +0.91 and +0.76 mV at tt, ss_cold and ff_hot,
+against a window of ±3 mV before hysteresis. The plan's budget of ±2 mV for votes near the
+edge holds it. The model's population still places the search at the released falling
+threshold and does not carry this shift.

@@ -198,6 +198,14 @@ Convergence warning at a new point's first pause
    seen. Neither its cause in ngspice nor any effect on the transient after it was
    traced.
 
+Samples compared across a netlist change
+   The eight trim samples at tt were rerun on the commit before hysteresis to compare them
+   part by part with the CI run, and five of the eight trimmed to another code, sample 4
+   from 14 to 16. The divider had gained R_h, its filler, S_h and the two gates, and a
+   fixed seed deals its mismatch draws to the devices in netlist order, so the same seed
+   made different parts. Such runs are compared by their statistics only, and a shift of
+   one part's threshold is measured within one netlist.
+
 Out_latch state flips for a nanosecond
    In carried reads at tt, the out_latch's state pair flipped in one time step of 0.3 to
    0.6 ns on a decision of small overdrive that cleared the flag, with neither its set

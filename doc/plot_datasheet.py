@@ -79,41 +79,48 @@ def point_levels(text, kind):
 
 
 def plot_thresholds(run, out, label):
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
-    offsets = {"tt": 0, "ss_cold": -4, "ff_hot": 4}
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0), dpi=100)
+    offsets = {"tt": 0, "ss_cold": -6, "ff_hot": 6}
+    shifts = {1.62: -2, 1.8: 0, 1.98: 2}
+    nominal = {"threshold": design.TARGET_V, "release": design.TARGET_V + design.HYSTERESIS_V}
     for corner in CORNERS:
         text = (run / f"spec/model/{corner}/command.log").read_text()
-        falling, rising = point_levels(text, "threshold"), point_levels(text, "release")
-        if set(falling) != set(trim.POINTS) or set(rising) != set(trim.POINTS):
-            raise SystemExit(f"the model run at {corner} lacks a threshold or release at some point")
-        for vdd in (1.62, 1.98):
-            temps = [-40, 27, 125]
-            for levels, style in ((falling, "-"), (rising, "--")):
-                values = [levels[(1.8, t)] if t == 27 else levels[(vdd, t)] for t in temps]
-                axes.plot(np.array(temps) + offsets[corner], values, style, color=COLOURS[corner], linewidth=0.8)
-        for (vdd, temp), level in list(falling.items()) + list(rising.items()):
-            axes.plot(temp + offsets[corner], level, MARKERS[vdd], color=COLOURS[corner], markersize=5)
+        for panel, kind in zip(axes, ("threshold", "release")):
+            levels = point_levels(text, kind)
+            if set(levels) != set(trim.POINTS):
+                raise SystemExit(f"the model run at {corner} lacks a {kind} at some point")
+            for vdd in (1.62, 1.98):
+                temps = [-40, 27, 125]
+                values = [1e3 * (levels[(1.8, t)] if t == 27 else levels[(vdd, t)]) - 1e3 * nominal[kind] for t in temps]
+                panel.plot(np.array(temps) + offsets[corner], values, "-", color=COLOURS[corner], linewidth=0.8)
+            for (vdd, temp), level in levels.items():
+                panel.plot(temp + offsets[corner] + shifts[vdd], 1e3 * (level - nominal[kind]), MARKERS[vdd],
+                           color=COLOURS[corner], markersize=5)
 
-        # each trim sample's rising threshold at the trim point
+        # each trim sample at the trim point, beside the nominal part
         for log in sorted(run.glob(f"spec/trim/{corner}_sample_*/command.log")):
-            release = point_levels(log.read_text(), "release")
-            for (vdd, temp), level in release.items():
-                axes.plot(temp + offsets[corner] + 8, level, "x", color=COLOURS[corner], markersize=4, alpha=0.7)
+            sample = log.read_text()
+            for panel, kind in zip(axes, ("threshold", "release")):
+                level = point_levels(sample, kind).get((1.8, 27))
+                if level is None:
+                    raise SystemExit(f"{log} holds no {kind} at the trim point")
+                panel.plot(27 + offsets[corner] + 12, 1e3 * (level - nominal[kind]), "x", color=COLOURS[corner],
+                           markersize=4, alpha=0.7)
 
     for corner in CORNERS:
-        axes.plot([], [], "s", color=COLOURS[corner], label=corner)
+        axes[0].plot([], [], "s", color=COLOURS[corner], label=corner)
     for vdd, marker in MARKERS.items():
-        axes.plot([], [], marker, color="grey", label=f"{vdd:.2f} V")
-    axes.plot([], [], "-", color="grey", label="falling, nominal part")
-    axes.plot([], [], "--", color="grey", label="rising, nominal part")
-    axes.plot([], [], "x", color="grey", label="rising, trim samples at 27 C")
-    axes.axhline(design.TARGET_V, color="black", linewidth=0.6)
-    axes.axhline(design.TARGET_V + design.HYSTERESIS_V, color="black", linewidth=0.6, linestyle=":")
-    axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("threshold at the rail after trim (V)")
-    axes.set_title(f"Falling and rising thresholds after trim, extracted core\n{label}", fontsize=9)
-    axes.legend(fontsize=7, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.5))
-    axes.grid(alpha=0.3)
+        axes[0].plot([], [], marker, color="grey", label=f"{vdd:.2f} V, nominal part")
+    axes[0].plot([], [], "x", color="grey", label="trim samples at 27 C")
+    axes[0].set_ylabel("falling threshold - 3.000 V (mV)")
+    axes[1].set_ylabel("rising threshold - 3.050 V (mV)")
+    axes[1].set_xlabel("temperature (°C)")
+    for panel in axes:
+        panel.set_ylim(-6, 6)
+        panel.axhline(0, color="black", linewidth=0.6)
+        panel.grid(alpha=0.3)
+    axes[0].legend(fontsize=7, ncol=3, loc="lower center")
+    axes[0].set_title(f"Thresholds after trim, extracted core\n{label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "thresholds.png")
     plt.close(figure)

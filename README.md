@@ -1,50 +1,69 @@
 # TARMON
 
-TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-management chip. It watches a 3.3 V rail and asserts `flag` when the rail falls through 3.000 V, within ±15 mV after production trim, from −40 to 125 °C on a 1.62 to 1.98 V core. A res_high_po string divides the rail by about three, a 5-bit tap mux moves the ratio in 6 mV steps at the rail, a Strong Arm comparator with an integrated static preamplifier compares the tap with the 1.000 V reference at 10 MHz, and a static latch holds the decision on `flag`. The trim logic runs a binary search with a majority of 16 decisions at each step.
+TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-management chip. It watches a 3.3 V rail and asserts `flag` when the rail falls through 3.000 V, within ±15 mV after production trim, from −40 to 125 °C on a 1.62 to 1.98 V core. A res_high_po string divides the rail by about three, a 5-bit tap mux moves the ratio in 6 mV steps at the rail, a Strong Arm comparator with an integrated static preamplifier compares the tap with the 1.000 V reference at 10 MHz, and a static latch holds the decision on `flag`. Once `flag` is asserted, a switch shorts a segment at the foot of the string, so the flag releases only when the rail rises through a threshold about 50 mV higher. The trim logic runs a binary search with a majority of 16 decisions at each step, with that hysteresis off.
 
 ```
- vrail ──┬─────────────┐
-         │ divider     │ tap ─────►┌────────────────┐ outp ─►┌────────────┐
-         │ string, mux │           │ comparator     │        │ out_latch  │──► flag
- vref ───┤ and twin    │ ref ─────►│ (static preamp │ outn ─►│ detectors, │
-         └──────▲──────┘           │  Strong Arm)   │        │ hold, core │
-                │ code[4:0]        └───────▲────────┘        │ check      │
-         ┌──────┴──────┐                   │ tail            └─────▲──────┘
-         │ tarmon_trim │◄── flag     ┌─────┴───────┐  aux          │
-         │ (RTL)       │             │ tail_mirror │───────────────┘
-         └─────────────┘             └─────▲───────┘
-   clk, rst_n, trim_run, code_in           ibias
+ vrail ──┬──────────────┐
+         │ divider      │ tap ─────►┌────────────────┐ outp ─►┌────────────┐
+         │ string, mux, │           │ comparator     │        │ out_latch  │──┬──► flag
+ vref ───┤ twin, R_h    │ ref ─────►│ (static preamp │ outn ─►│ detectors, │  │
+         │ with S_h     │           │  Strong Arm)   │        │ hold, core │  │
+         └─▲────▲────▲──┘           └───────▲────────┘        │ check      │  │
+  code[4:0]│    │    │ flag                 │ tail            └─────▲──────┘  │
+           │    │    └──────────────────────┼───────────────────────┼─────────┤
+           │    │ trim_run          ┌───────┴─────┐  aux            │         │
+           │    │                   │ tail_mirror │─────────────────┘         │
+    ┌──────┴────┴─┐                 └───────▲─────┘                           │
+    │ tarmon_trim │◄── flag ────────────────┼─────────────────────────────────┘
+    │ (RTL)       │                         ibias
+    └──────▲──────┘
+   clk, rst_n, trim_run, code_in
 ```
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 4d70efe under `mktemp -d`, whose output is kept in `doc/ci_output.txt`. `signoff/tarmon.toml` ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN. That clone had no `../shared` beside it, so signoff judged its lock check not applicable; `signoff lock` in the working tree compares the two locked files and passes. The figures equal those of the run before it, on commit ea7e9ff under a lowercase folder. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 1341291 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run first built and ran the README's `make`, then `make test`. `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function: raw trip and release error at code 16 | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
+| function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
 | flag_delay | extracted | ≤ 400 ns | 243 ns | 267 ns | 219 ns |
-| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 49.4, 5795 ns | 46.9, 4892 ns | 20.4, 6569 ns |
-| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −3.4 to +3.2 mV | −3.9 to +2.1 mV | −3.2 to +3.2 mV |
+| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 48.8, 5795 ns | 47.0, 4892 ns | 20.5, 6569 ns |
+| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −1.4 to +5.6 mV | −1.9 to +5.3 mV | −3.0 to +3.8 mV |
 | offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
-| offset_sigma_extracted: 30 samples, `signoff/core.toml` | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
+| offset_sigma_extracted: 30 samples, `signoff/core.toml`, pending | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
 | noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
 | rail_current: worse of trim_run low and searching | extracted | ≤ 10 µA | 8.27 µA | – | – |
-| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.47 µA (9.72 µA with trim_run low) | – | – |
-| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.63 to +0.81 mV | −0.88 to +0.78 mV | −1.09 to +0.39 mV |
+| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.48 µA (9.72 µA with trim_run low) | – | – |
+| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.11 to +0.29 mV | 0.00 to +0.37 mV | −0.22 to +0.24 mV |
 | trim code of the nominal part, model and transistors | model, extracted | – | 16, 16 | 16, 16 | 16, 16 |
 | logic_bench: mismatches against the model, 356 parts, 427 searches | RTL | 0 | 0 | – | – |
 | logic_reset: outputs unknown after reset | RTL | 0 | 0 | – | – |
 | flow_violations: routing violations | routed | 0 | 0 | – | – |
 | flow_slack: worst setup or hold slack, slow and fast Liberty, 5 % derate | routed | ≥ 0 ns | 0.257 ns | – | – |
-| trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.08 mV | 5.92 mV |
+| trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.07 mV | 5.92 mV |
 | latch_hold: flag movement in non-deciding cycles | extracted mirror | ≤ 50 mV | 0.00 mV | 0.05 mV | 0.12 mV |
+| hysteresis: rising less falling threshold, 8 samples at 27 °C and 1.8 V | extracted | 35 to 65 mV | 48.3 to 50.3 mV | 48.3 to 49.9 mV | 48.9 to 49.9 mV |
+| hysteresis_points: the same for the nominal part at the five points | extracted | 35 to 65 mV | 48.7 to 49.4 mV | 48.7 to 49.8 mV | 48.7 to 49.8 mV |
+| hysteresis_agreement: model's rising threshold less the transistors', five points | model, extracted | ±3 mV | +0.04 to +0.52 mV | −0.44 to +0.60 mV | −0.26 to +0.52 mV |
+| chatter_near_trip: flag events 1 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 | chatter_far: flag events 3 and 10 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
+| mode: wrong flag events on each change of mode | extracted | 0 | 0 | 0 | 0 |
 
-The rows trim_step, latch_hold and chatter_far are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, because the offset bench's load, the out_latch, is never drawn, so the row stands in `signoff/pending` with a `tool:` reason and the figures above. The release of the function row is higher than the trip because the 20 mV/µs ramp adds its lag in each direction. With the rail 1 mV below the settled trip the chatter bench still sees 1, 1 and 4 flag edges in 50 cycles at tt, ss_cold and ff_hot (listed in `signoff/pending` with hysteresis, which is later work).
+The rows from trim_step down are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, as its manual says for a row whose bench holds an undrawn cell: the offset bench loads the comparator with the out_latch, which is not drawn yet. The row stands in `signoff/pending` with the figures above and closes when the out_latch is drawn. The release of the function row is 8 to 10 mV above the nominal rising threshold, because the 20 mV/µs ramp adds its lag in each direction. The chatter bench runs at reltol 3e-4 (see the failure notes).
 
-Every planted fault is caught in the same run: trim steps sized for 5 mV fail trim_step, swapped detector sizes in the out_latch fail latch_hold, a tie that keeps the bit in the trim logic fails logic_bench, and an input-pair drain wired to the wrong track fails LVS of the comparator. CI prints `signoff/pending`. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
+Every planted fault is caught in the same run:
+
+| Fault | Caught by |
+|---|---|
+| `trim_step_5mv.patch`: tap fractions stepped by 5 mV | trim_step at 4.89 to 5.03 mV |
+| `detector_sizes_swapped.patch`: out_latch detector sizes swapped | latch_hold, whose latch_step run at ff_hot finds no detector switching point |
+| `tie_keeps_bit.patch`: the trim logic keeps a bit on a tie | logic_bench, 55 mismatches |
+| `hyst_ignores_trim_run.patch`: hyst follows the flag in the search too | mode, errors in the search and trim exit cases |
+| `pair_drain_track.patch`: an input-pair drain on the wrong track (`signoff/core.toml`) | LVS of the comparator |
+
+CI prints `signoff/pending`. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
 
 ## Model
 
@@ -80,13 +99,13 @@ The figures below are from the CI run named under Results.
 | setup slack, slow and fast | – | 45.192 ns, 48.563 ns |
 | hold slack, slow and fast | – | 0.545 ns, 0.257 ns |
 | rail_current (worse of idle and search) | ≤ 10 µA | 8.27 µA (idle) |
-| core_current (worse of idle and search) | ≤ 30 µA | 15.47 µA (search) |
+| core_current (worse of idle and search) | ≤ 30 µA | 15.48 µA (search) |
 | core current, trim_run low | – | 9.72 µA |
-| core current, search | – | 15.47 µA |
+| core current, search | – | 15.48 µA |
 
 ## Use
 
-    make          # netlists from the schematics, then the monitor bench at tt
+    make          # netlists from the schematics and the drawn core's layout, then the monitor bench at tt
     make logic    # the logic's flow and its routed netlist in kit cells, for the current bench
     make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
     make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/
@@ -105,18 +124,22 @@ The figures below are from the CI run named under Results.
 | `make model-bare` | the model bench at tt with the bare core's offset in place of the front-end threshold and step |
 | `make population` | the model bench at the three corners, the core's offset over 30 samples there, and the model's population of 10,000 parts a corner into `build/population/` |
 | `make trim-population` | the transistor trim of 30 mismatch samples at tt into `build/population/trim/`, which `make population` then sets beside the model |
-| `make datasheet-plots` | `doc/trimmed_threshold.png`, `doc/population.png` and `doc/flag_delay.png` from a signoff run (`RUN`, `RUN_LABEL`) and `build/population/`, with matplotlib |
+| `make datasheet-plots` | `doc/trimmed_threshold.png`, `doc/thresholds.png`, `doc/population.png` and `doc/flag_delay.png` from a signoff run (`RUN`, `RUN_LABEL`) and `build/population/`, with matplotlib |
 
 ## Threshold reads
 
-The trim and chatter benches bisect the rail threshold in one transient that is carried through the whole search, so the part keeps running between levels. The first level is read at decisions 10 and 11 after the operating point. Every later level is applied in precharge and held until a rail step of its size has settled to 0.02 mV, taking a step response that shrinks by 0.55 a cycle, and is then read at the next two decisions. A level is asserted if either decision asserts. The bracket starts at ±3 mV around the target or the previous point and is doubled on the side whose check fails. A search that cannot bracket the threshold or runs past 2000 cycles fails. Both benches stop at 0.1 mV.
+The trim, chatter and model benches bisect the rail threshold in one transient that is carried through the whole search, so the part keeps running between levels. The first level is read at decisions 10 and 11 after the operating point. Every later level is applied in precharge and held until a rail step of its size has settled to 0.02 mV, taking a step response that shrinks by 0.55 a cycle, and is then read at the next two decisions. Each decision is read 4 ns after the clock falls, where the out_latch holds it through precharge. The bracket starts at ±3 mV around the target or the previous point and is doubled on the side whose check fails. A search that cannot bracket the threshold or runs past 2000 cycles fails. Falling reads stop at 0.1 mV and rising reads at 0.5 mV.
 
-Near its threshold the running part does not settle to one decision. The decision kick that lingers in the input networks makes the flag assert in a repeating pattern over a band of about 0.5 mV of the rail, so a two-decision read lands somewhere in that band. The `settling` design bench measured the asserted share of decisions 20 to 59 around the read at decisions 30 to 31 (schematic core, before it was drawn):
+With the flag asserted the part holds it until the rail rises through the rising threshold, so every read starts from a known flag. A falling read starts from a released flag: after a read that asserted, the rail is lifted 80 mV above the level until a decision releases the flag, at most 20 decisions, and only then set to the level. A rising read starts from an asserted flag, after the rail is dropped 80 mV below the level in the same way. A falling read therefore always approaches its level from above and a rising one from below, and the held flag keeps the first decision that turns it, so a read stops at that decision. A level with no turning decision waits for the whole settling time and its two reads. The trim bench reads the falling threshold at the five points and the rising one at the trim point, and the model bench reads both at the five points for the nominal part.
+
+Without hysteresis the running part did not settle to one decision near its threshold. The decision kick that lingers in the input networks made the flag assert in a repeating pattern over a band of about 0.5 mV of the rail. The `settling` design bench, which holds trim_run high and so reads the part without hysteresis as the search sees it, measured the asserted share of decisions 20 to 59 around the read at decisions 30 to 31 (schematic core, before it was drawn):
 
 | Rail against decisions 30 to 31 | −0.5 mV | −0.3 mV | −0.1 mV | +0.1 mV | +0.3 mV |
 |---|---|---|---|---|---|
 | asserted share, tt | 0.60 | 0.55 | 0.35 | 0.30 | 0 |
 | asserted share, ss_cold | 1 | 0.78 | 0.33 | 0 | 0 |
+
+The kick also depends on the decisions before it. After released decisions the residue leaves the tap about 0.3 mV lower than after asserted ones, so the falling threshold from a released flag, which the part shows in use, lies up to about 1 mV at the rail above the level at which the search's alternating votes reach 9 of 16. The trimmed error therefore leans positive (see the datasheet).
 
 ## Trim logic
 
@@ -148,24 +171,27 @@ In 27 of the searches on parts near an edge the result is not the model's `likel
 
 ## Run time
 
-The whole macro costs about 0.45 s of CPU for each 100 ns clock cycle with a 10 ns largest step (monitor, 300 cycles). CPU of each bench at tt on the extracted core, measured on this machine with `signoff sim` under `/usr/bin/time`:
+The whole macro costs about 0.25 s of CPU for each 100 ns clock cycle with a 10 ns largest step and KLU (monitor, 320 cycles in 81 s). CPU of each bench at tt on the extracted core, measured on this machine with `signoff sim` under `/usr/bin/time`, two benches at a time with at most two other simulations beside them, at commit 1341291:
 
 | Bench | Runs at tt | CPU |
 |---|---|---|
-| monitor | 1 | 2.2 min |
-| falling | 1 | 2.4 min |
-| powerup | 1 | 1.3 min |
-| current (with the logic) | 1 | 6.4 min |
+| monitor | 1 | 1.3 min |
+| falling | 1 | 1.4 min |
+| powerup | 1 | 0.8 min |
+| current (with the logic) | 1 | 5.7 min |
 | noise | 1 | 0.1 min |
-| chatter | 1 | 3.1 min |
-| offset | 30 samples | 4.9 min |
-| trim | 1 sample (8 in a row) | 4.6 min (36.7 min) |
-| model | 1 (each corner 5.6 to 6.6 min in CI) | 5.9 min |
+| chatter (reltol 3e-4) | 1 | 2.8 min |
+| mode | 1 | 0.7 min |
+| offset | 30 samples | 4.2 min |
+| trim | 1 sample (2 in a row) | 3.7 min (7.4 min) |
+| model | 1 | 7.4 min |
 | rtl | 1 | 0.2 min |
-| flow (command, no corners) | 1 | 1.6 min |
-| offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each |
+| flow (command, no corners) | 1 | 1.4 min |
+| offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each, before hysteresis |
 
-The CI run kept in `doc/ci_output.txt` (commit 4d70efe, on a clean clone under `mktemp -d`) took 25.7 minutes of wall time on 8 cores, with the two configurations running side by side and the logic's flow beside the layout. Signoff starts the benches in the order of the specification's rows, so the model and current benches start after the trim samples and set the end of the run. Earlier runs: commit 33e3657 took 30.2 minutes with the current bench at reltol 1e-4, commit ea7e9ff took 28.0 minutes, and commit dd314ec failed under a capitalised `mktemp` folder, where ngspice could not find the compiled logic (see the failure notes).
+The trim bench dominates: in the CI run its 24 samples took 110 of the 190 minutes that the runs of `signoff/tarmon.toml` took in all (the wall time of each run, summed), and the model bench 25. A trim sample now runs 616 cycles, 126 of them the search. The lift before a falling read that follows an asserted one, and the rising read at the trim point, added about 200 cycles. A read that stops at the first decision that turns the flag, and KLU in place of SPARSE, won them back.
+
+The CI run kept in `doc/ci_output.txt` (commit 1341291, on a clean clone under `mktemp -d`) took 32.0 minutes of wall time on 8 cores, of which `make` took about 2.5 minutes, the build and tests before signoff about 3, and the signoff runs 28.5, with the two configurations side by side. Signoff starts the benches in the order of the specification's rows, so the trim samples hold the cores until about 18 minutes into its spec check, and the three model runs, which start then, set its end at 27 minutes. The run before it, at commit 22f1c63 with SPARSE and a read that waited out every settling time, took 36.0 minutes and failed one trim sample (see the failure notes). Before hysteresis, commit 4d70efe took 25.7 minutes.
 
 ## Tools
 
