@@ -601,8 +601,8 @@ of the out_latch and the divider, which has not been done.
        cycles. A read that stops at the first decision that turns the flag, and KLU in
        place of SPARSE, won them back. Stopping early moved three of one sample's five
        falling thresholds by 0.09 to 0.28 mV, which is how well a 0.1 mV read near the
-       trip repeats. The CI run took 32.0 minutes on 8 cores, the one before those two
-       changes 36.0 (README, Run time).
+       trip repeats. The CI runs took 32.0 and 30.9 minutes on 8 cores (commits 1341291
+       and 0a819ea), the one before those two changes 36.0 (README, Run time).
    * - H4
      - minor
      - Two string units (3.69 kohm) would give 59.7, 56.9 and 54.3 mV at codes 0, 16 and
@@ -677,9 +677,10 @@ of the out_latch and the divider, which has not been done.
      - The monitor and design targets depend on the layout. ``.ci/run`` runs ``make``
        and then ``make test`` on the clean clone.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - ``.ci/run`` on a clean clone of 1341291 with an empty HOME ran ``make``, which
+     - ``.ci/run`` on a clean clone of 0a819ea with an empty HOME ran ``make``, which
        built the netlists and the layout and ran the monitor bench at tt, and then
-       ``make test``. It passed in 32.0 minutes (``doc/ci_output.txt``).
+       ``make test``. It passed in 30.9 minutes (``doc/ci_output.txt``), as did the run
+       on 1341291 in 32.0.
 
 With hysteresis the trimmed error leans positive. The search votes with hysteresis off,
 where the part near its threshold decides in an alternating pattern, and the kick residue

@@ -22,7 +22,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 1341291 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run first built and ran the README's `make`, then `make test`. `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 0a819ea under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run on commit 1341291 before it, whose code builds the same circuits, gave every figure and fault result identically, and the datasheet's plots and population come from that run and commit. The run first built and ran the README's `make`, then `make test`. `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -189,9 +189,9 @@ The whole macro costs about 0.25 s of CPU for each 100 ns clock cycle with a 10 
 | flow (command, no corners) | 1 | 1.4 min |
 | offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each, before hysteresis |
 
-The trim bench dominates: in the CI run its 24 samples took 110 of the 190 minutes that the runs of `signoff/tarmon.toml` took in all (the wall time of each run, summed), and the model bench 25. A trim sample now runs 616 cycles, 126 of them the search. The lift before a falling read that follows an asserted one, and the rising read at the trim point, added about 200 cycles. A read that stops at the first decision that turns the flag, and KLU in place of SPARSE, won them back.
+The trim bench dominates: in the CI run its 24 samples took 109 of the 184 minutes that the runs of `signoff/tarmon.toml` took in all (the wall time of each run, summed), and the model bench 24. A trim sample now runs 616 cycles, 126 of them the search. The lift before a falling read that follows an asserted one, and the rising read at the trim point, added about 200 cycles. A read that stops at the first decision that turns the flag, and KLU in place of SPARSE, won them back.
 
-The CI run kept in `doc/ci_output.txt` (commit 1341291, on a clean clone under `mktemp -d`) took 32.0 minutes of wall time on 8 cores, of which `make` took about 2.5 minutes, the build and tests before signoff about 3, and the signoff runs 28.5, with the two configurations side by side. Signoff starts the benches in the order of the specification's rows, so the trim samples hold the cores until about 18 minutes into its spec check, and the three model runs, which start then, set its end at 27 minutes. The run before it, at commit 22f1c63 with SPARSE and a read that waited out every settling time, took 36.0 minutes and failed one trim sample (see the failure notes). Before hysteresis, commit 4d70efe took 25.7 minutes.
+The CI run kept in `doc/ci_output.txt` (commit 0a819ea, on a clean clone under `mktemp -d`) took 30.9 minutes of wall time on 8 cores, of which `make` took about 2.5 minutes, the build and tests before signoff about 3, and the signoff runs the rest, with the two configurations side by side. Signoff starts the benches in the order of the specification's rows, so the trim samples hold the cores until about 18 minutes into its spec check, and the three model runs, which start then, set its end at 26 minutes. The run at commit 1341291 took 32.0 minutes. The one at commit 22f1c63, with SPARSE and a read that waited out every settling time, took 36.0 minutes and failed one trim sample (see the failure notes). Before hysteresis, commit 4d70efe took 25.7 minutes.
 
 ## Tools
 
