@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FLOW_INPUTS = rtl/tarmon_trim.sv flow/config.mk flow/tarmon_trim.sdc flow/post_cts.tcl flow/run.py
 LOGIC_PORTS = clk rst_n trim_run flag 'code_in[4:0]' 'code[4:0]' 'trim_code[4:0]' trim_done
 CORNERS = tt ss_cold ff_hot
-DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue chatter settling
+DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release residue rail_step chatter settling
 
 .PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison datasheet-plots clean
 
@@ -78,9 +78,10 @@ generated:
 	$(PYTHON) xschem/make_divider.py build/gen
 	$(PYTHON) xschem/make_out_latch.py build/gen
 
-# signoff/tarmon.toml simulates the drawn core, so the layout comes first
+# signoff/tarmon.toml simulates the drawn core, so the layout comes first. The bench's CPU
+# time is the unit in which CI counts its own time, since hosts differ threefold in speed.
 monitor: netlists layout
-	signoff sim signoff/tarmon.toml monitor --corner tt
+	/usr/bin/time -f '%U %S' -o build/monitor_cpu.txt signoff sim signoff/tarmon.toml monitor --corner tt
 
 # the flow for the logic runs beside the schematics and the layout, and the two
 # configurations beside each other, to keep CI inside its half hour

@@ -214,9 +214,9 @@ Out_latch state flips for a nanosecond
    and again at 1 ns, and with Gear integration. Nothing drives that pair at that instant,
    and at reltol 1e-4 or 3e-4 or trtol 1 the same sequence ran with no short pulse, so
    the flip is numerical (scratch runs of the chatter search and holds). A carried read
-   samples each decision 5 ns before the next edge and never sees such a pulse, but the
-   ``chatter`` bench counts every edge, so it runs at reltol 3e-4, which costs it 2.8
-   times the CPU. ngspice takes no change of reltol between a ``stop`` and a ``resume``,
+   samples each decision 4 ns after the clock falls, about 50 ns after the pulse has
+   ended, and never sees it, but the ``chatter`` bench counts every edge, so it runs at
+   reltol 3e-4, which costs it 2.8 times the CPU. ngspice takes no change of reltol between a ``stop`` and a ``resume``,
    so the whole bench runs at it.
 
 Icarus runs once in a process

@@ -4,10 +4,9 @@ import os
 import sys
 
 from tarmon import design
-from tarmon.bisection import search
 from tarmon.ngspice import Ngspice, SimulationError
 from tarmon.offset import SETUP, header_lines
-from tarmon.trim import NEAR, analog_lines, carried_reader, fixed_code_lines
+from tarmon.trim import NEAR, analog_lines, carried_reader, falling, fixed_code_lines
 from tarmon.waveform import MeasurementError, crossings, logic_level
 
 OFFSETS_MV = [10, 3, 1, -1, -3, -10]
@@ -54,7 +53,7 @@ def main():
                 ng.command(f"alter vrail dc={level:.6f}")
 
             read = carried_reader(ng, apply)
-            trip, _ = search(read.asserted, nominal, NEAR, 0.1, 0.1e-3)
+            trip = falling(read, design.TARGET_V, above=NEAR)
             print(f"trip_v = {trip:.6f}")
 
             # from a released flag, down through the trip in one transient

@@ -12,17 +12,16 @@ import sys
 from pathlib import Path
 
 from tarmon import design, trim
-from tarmon.bisection import search
 from tarmon.model import TEMPERATURES, TRIM_POINT, Model, Parameters, _point_key, worst
 from tarmon.ngspice import Ngspice, SimulationError
-from tarmon.offset import SETUP, DecisionReader, bench_lines, find_threshold, header_lines
+from tarmon.offset import OFFSET_NEAR, SETUP, DecisionReader, bench_lines, find_threshold, header_lines
 from tarmon.waveform import MeasurementError, at, logic_level
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO_RAIL_V = 3.0
 CAPACITANCE_FREQUENCY = 100e6
 CHECKED_CODES = (0, 16, 31)
-RESIDUE_STEP = 0.5e-9
+RESIDUE_STEP = 2e-9
 RESIDUE_STOP = 0.95e-6
 RESIDUE_INSTANTS = (849.5e-9, 949.5e-9)
 RESIDUE_DECISIONS = range(1, 9)
@@ -165,8 +164,8 @@ def kick_residues(ng, common):
         lines += [f"vcode{bit} code_source{bit} 0 dc 0", f"rcode{bit} code_source{bit} code{bit} 1k"]
     ng.circuit(common + lines)
 
-    # 0.5 ns steps where the deck takes 0.2 ns move the residue by 0.01 mV at the tap and its drift by
-    # under 0.01 mV, and save 40 % of the time
+    # 2 ns steps where the deck takes 0.2 ns move each residue by at most 0.02 mV at the tap against
+    # 0.5 ns, and its drift by about 0.01 mV, at 40 % of the CPU
     def residue(vdd, temp, rail, asserted):
         ng.command(f"option temp={temp}")
         set_supply(ng, vdd)
@@ -202,7 +201,7 @@ def bare_offsets(ng, common):
             ng.command(f"alter vinn dc={design.VREF_V - difference / 2:.9f}")
 
         read = DecisionReader(ng, "v(flag)", "v(core)", decisions=[1, 2])
-        offset, _ = find_threshold(apply, read, -0.03, 0.03, 20e-6)
+        offset, _ = find_threshold(apply, read, -0.03, 0.03, 20e-6, near=OFFSET_NEAR)
         offsets[_point_key(vdd, temp)] = offset
     ng.command("destroy all")
     return offsets
@@ -259,9 +258,10 @@ def front_end(ng, common):
     for code in (middle, middle + 1):
         for bit in range(5):
             ng.command(f"alter vcode_in{bit} dc={vdd if (code >> bit) & 1 else 0}")
-        centre = thresholds[-1] - design.STEP_V if thresholds else design.nominal_threshold(code)
-        level, _ = search(read.asserted, centre, trim.NEAR, trim.FAR, trim.RESOLUTION)
-        thresholds.append(level)
+        if thresholds:
+            thresholds.append(trim.falling(read, thresholds[-1] - design.STEP_V))
+        else:
+            thresholds.append(trim.falling(read, design.TARGET_V, above=trim.NEAR))
     read.close()
     return thresholds[0], thresholds[0] - thresholds[1]
 

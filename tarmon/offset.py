@@ -3,17 +3,21 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from tarmon import design
-from tarmon.bisection import bisect, verdict
+from tarmon.bisection import bisect, search, verdict
 from tarmon.ngspice import Ngspice, SimulationError
 from tarmon.waveform import MeasurementError, at, logic_level
 
 ROOT = Path(__file__).resolve().parents[1]
 
 SETUP = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set noaskquit"]
+
+# the bracket of an offset read starts at about three sigma of the core's offset
+OFFSET_NEAR = 6e-3
 
 
 class DecisionReader:
@@ -46,10 +50,15 @@ class CarriedReader:
     with hysteresis holds its flag, so with lift set a falling read first
     releases the flag by lifting the rail that far, and a rising read first
     asserts it by dropping the rail that far, one decision at a time.
+
+    With inputs and divided given, the comparator's input difference and the
+    divider's ratio are sampled at every decision, so that a settled hold can be
+    told from the waveform and a ramp read can place the trip between two
+    decisions (falling and rising).
     """
 
     def __init__(self, ng, flag, supply, apply, ratio, tolerance, first, least=1, reads=2, step=10e-9, extra=(),
-                 cycles=2000, lift=0.0, turn=20):
+                 cycles=2000, lift=0.0, turn=20, inputs=None, divided=None):
         self.ng = ng
         self.flag = flag
         self.supply = supply
@@ -71,6 +80,10 @@ class CarriedReader:
         self.last = None
         self.history = []
         self.turns = 0
+        self.inputs = inputs
+        self.divided = divided
+        self.sampled = {}
+        self.stop_number = None
 
     def settle(self, change):
         """Decisions to wait after a step, from a step response that shrinks by ratio a cycle."""
@@ -96,8 +109,9 @@ class CarriedReader:
         # ngspice can step past an exact time by a few ulps and then never stop, so the stop
         # takes the first point at or after it, which lies within one step in precharge.
         pause = self._pause(decisions[-1])
-        self.ng.command("delete all")
-        self.ng.command(f"stop when time >= {pause:.12g}")
+        if self.decision is None:
+            self._save()
+        self._stop_at(pause)
         if self.decision is None:
             self.ng.command(f"tran {self.step:.6g} {period * (self.cycles + 1):.6g}")
         else:
@@ -108,14 +122,55 @@ class CarriedReader:
 
         # read each decision just after its evaluation ends, where the latch holds it. A
         # decision that is metastable until the clock falls settles the flag only then.
-        data = {name: self.ng.vector(name) for name in [self.flag, self.supply] + self.extra}
+        data = {name: self.ng.vector(name) for name in self._names()}
         data["time"] = time
         self.last = data
         samples = [period * (k + 1) + 4e-9 for k in decisions]
         verdicts = [logic_level(at(time, data[self.flag], t), at(time, data[self.supply], t)) for t in samples]
+        if self.inputs:
+            for k in decisions:
+                self.sampled[k] = self._inputs_at(data, self._instant(k))
         self.decision = decisions[-1]
         self.state = verdicts[-1]
         return verdicts
+
+    def _names(self):
+        names = [self.flag, self.supply] + self.extra
+        for pair in (self.inputs, self.divided):
+            names += [name for name in pair or () if name not in names]
+        return names
+
+    def _save(self):
+        """Keeps only the vectors that the reads take."""
+        self.ng.command("save " + " ".join(self._names()))
+
+    def _stop_at(self, pause):
+        # delete only the last stop: ngspice's delete all also drops the saves
+        if self.stop_number is not None:
+            self.ng.command(f"delete {self.stop_number}")
+        self.ng.command(f"stop when time >= {pause:.12g}")
+        numbers = [int(match.group(1)) for line in self.ng.command("status")
+                   for match in [re.match(r"\S+\s+(\d+)\s+stop when", line)] if match]
+        if not numbers:
+            raise SimulationError("ngspice lists no stop after setting one")
+        self.stop_number = numbers[-1]
+
+    @staticmethod
+    def _instant(decision):
+        # the inputs as the preamplifier hands them over, half a nanosecond before evaluation starts
+        return design.CLOCK_PERIOD_S * decision + 0.5 * design.CLOCK_PERIOD_S - 0.5e-9
+
+    def _inputs_at(self, data, instant):
+        time = data["time"]
+        plus, minus = self.inputs
+        difference = at(time, data[plus], instant) - at(time, data[minus], instant)
+        if not self.divided:
+            return difference, 1.0
+        tap, rail = self.divided
+        top = at(time, data[rail], instant)
+        if not top > 0:
+            raise MeasurementError(f"divider top at {top:.4g} V")
+        return difference, at(time, data[tap], instant) / top
 
     def _next(self, count=1):
         start = self.first if self.decision is None else self.decision + 1
@@ -178,6 +233,90 @@ class CarriedReader:
         self.apply(level)
         return all(self(turn=False))
 
+    def _remaining(self):
+        """Rail-referred step still to settle, from the last two decisions of a single-pole response."""
+        now, before = self.decision, self.decision - 1
+        if before not in self.sampled or now not in self.sampled:
+            return math.inf
+        (difference, slope), (previous, _) = self.sampled[now], self.sampled[before]
+        return abs(difference - previous) * self.ratio / (1 - self.ratio) / slope
+
+    def _hold_at(self, level, turn):
+        """Holds level until the inputs settle, at most as long as a step of its size needs,
+        and never ends before decision first.
+
+        Returns False if the flag turns to turn on the way, which puts the trip on the
+        start's side of level.
+        """
+        self.set_level(level)
+        change = self.tolerance if self.level is None else level - self.level
+        self.level = level
+        held = 0
+        for _ in range(max(self.settle(change), self.first - self.decision)):
+            held += 1
+            if self._advance(self._next())[-1] == turn:
+                return False
+            if held >= 2 and self.decision >= self.first and self._remaining() <= self.tolerance:
+                break
+        return True
+
+    def _ramp(self, start, step, extent, turn):
+        """Moves the level by step a decision from start until the flag turns to turn.
+
+        The trip lies between the input differences of the last two decisions, and
+        is carried back to the rail through the settled difference at start and the
+        divider's ratio there.
+        """
+        anchor, slope = self.sampled[self.decision]
+        previous = anchor
+        for count in range(1, int(math.ceil(extent / abs(step) - 1e-9)) + 1):
+            level = start + count * step
+            self.set_level(level)
+            self.level = level
+            verdict = self._advance(self._next())[-1]
+            difference, _ = self.sampled[self.decision]
+            if verdict == turn:
+                trip = 0.5 * (previous + difference)
+                found = start + (trip - anchor) / slope
+                self.history.append((start, level, count, found))
+                return found
+            previous = difference
+        raise MeasurementError(f"the flag did not turn {'on' if turn else 'off'} within {extent * 1e3:.3g} mV "
+                               f"of {start:.6g}")
+
+    def _ramp_read(self, start, rate, extent, move, tries, turn):
+        if not self.inputs:
+            raise MeasurementError("a ramp read needs the comparator's inputs")
+        if not (rate > 0 and extent > 0 and move != 0):
+            raise ValueError("a ramp read needs a positive rate and extent and a move for the start")
+        if self.decision is None:
+            # the operating point often comes up with the flag held, so a read with a lift
+            # starts lifted; the kick residue then settles while start is held
+            first = start + (self.lift if turn else -self.lift)
+            self.set_level(first)
+            self.level = first
+            self._advance([0])
+        for _ in range(tries):
+            if self.lift and self.state is not (not turn):
+                self.turn_to(not turn, start + self.lift if turn else start - self.lift)
+            if self._hold_at(start, turn):
+                return self._ramp(start, -rate if turn else rate, extent, turn)
+            start += move
+        raise MeasurementError(f"the flag turned {'on' if turn else 'off'} at every start up to {start - move:.6g}")
+
+    def falling(self, start, rate, extent, raise_by, tries=4):
+        """Falling threshold from a released flag: the rail is held at start until settled,
+        then lowered by rate a decision until the flag asserts.
+
+        A flag that asserts while start is held moves start up by raise_by and tries again.
+        """
+        return self._ramp_read(start, rate, extent, abs(raise_by), tries, turn=True)
+
+    def rising(self, start, rate, extent, lower_by, tries=4):
+        """Rising threshold from an asserted flag: the rail is held at start until settled,
+        then raised by rate a decision until the flag releases."""
+        return self._ramp_read(start, rate, extent, -abs(lower_by), tries, turn=False)
+
     def hold(self, level, cycles):
         """Holds level for the next cycles decisions; returns that stretch of waveform and the decisions."""
         if self.decision is None:
@@ -192,16 +331,23 @@ class CarriedReader:
     def close(self):
         self.ng.command("delete all")
         self.ng.command("destroy all")
+        self.stop_number = None
 
 
-def find_threshold(apply, read, low, high, resolution):
-    """Bisect an input: apply(x) sets it, read() returns the decisions taken there."""
+def find_threshold(apply, read, low, high, resolution, near=None):
+    """Bisect an input: apply(x) sets it, read() returns the decisions taken there.
+
+    With near given, the bracket starts near either side of the middle and widens
+    up to low and high only where its check fails.
+    """
 
     def asserted(x):
         apply(x)
         return verdict(read())
 
-    return bisect(asserted, low, high, resolution)
+    if near is None:
+        return bisect(asserted, low, high, resolution)
+    return search(asserted, 0.5 * (low + high), near, 0.5 * (high - low), resolution)
 
 
 def header_lines():
@@ -255,7 +401,7 @@ def main():
             ng.command(f"alter vinn dc={design.VREF_V - difference / 2:.9f}")
 
         read = DecisionReader(ng, "v(flag)", "v(core)", decisions=[1, 2])
-        offset, steps = find_threshold(apply, read, -0.03, 0.03, 20e-6)
+        offset, steps = find_threshold(apply, read, -0.03, 0.03, 20e-6, near=OFFSET_NEAR)
     except SimulationError as error:
         print(f"offset: simulation failed: {error}", file=sys.stderr)
         return 1

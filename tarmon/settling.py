@@ -47,12 +47,12 @@ def rail_thresholds(ng, vdd):
 
     # the carried read as the trim and chatter benches take it, at a finer resolution
     # trim_run is high, so the flag holds nothing and no lift is needed
-    reader = trim.carried_reader(ng, apply, lift=0.0)
+    reader = trim.carried_reader(ng, apply, lift=0.0, first=trim.FIRST_DECISION)
     level, _ = search(reader.asserted, nominal, trim.NEAR, trim.FAR, RAIL_RESOLUTION)
     figures["carried"] = (level, reader.decision + 1)
     reader.close()
 
-    reader = trim.carried_reader(ng, apply, lift=0.0)
+    reader = trim.carried_reader(ng, apply, lift=0.0, first=trim.FIRST_DECISION)
     level, _ = search(reader.asserted, nominal, trim.NEAR, trim.FAR, trim.RESOLUTION)
     figures["carried_trim"] = (level, reader.decision + 1)
     reader.close()

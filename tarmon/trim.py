@@ -1,9 +1,9 @@
 """Trim search with the RTL in d_cosim, then the trimmed threshold across supply and temperature.
 
-Icarus runs once in a process, so the search and the bisection are two circuits
-loaded into one ngspice. They are the same netlist but for the bench's logic
-parts and draw the same mismatch from the same seed; a witness transistor at the
-end of both netlists shows that they did.
+Icarus runs once in a process, so the search and the threshold reads are two
+circuits loaded into one ngspice. They are the same netlist but for the bench's
+logic parts and draw the same mismatch from the same seed; a witness transistor at
+the end of both netlists shows that they did.
 """
 
 import os
@@ -12,7 +12,6 @@ import sys
 from pathlib import Path
 
 from tarmon import design
-from tarmon.bisection import search
 from tarmon.ngspice import Ngspice, SimulationError
 from tarmon.offset import SETUP, CarriedReader, header_lines
 from tarmon.waveform import MeasurementError, logic_level
@@ -28,11 +27,29 @@ RESOLUTION = 0.1e-3
 NEAR = 3e-3
 FAR = 0.15
 FIRST_DECISION = 10
-SETTLE_RATIO = 0.55
+SETTLE_RATIO = 0.6
 SETTLE_TOLERANCE = 0.02e-3
 RISING_RESOLUTION = 0.5e-3
 LIFT = 0.08
 WITNESS = "i(vwitness)"
+
+# ramp reads: a falling read starts ABOVE over the last threshold (ABOVE_SUPPLY over the last
+# one at its temperature), a rising one BELOW under the nominal hysteresis, and each moves one
+# resolution a decision for at most EXTENT
+ABOVE = 2.4e-3
+ABOVE_SUPPLY = 0.8e-3
+
+# a ramp read's anchor waits until the input difference from the operating point has settled,
+# which takes about 16 decisions; a bisection read starts at FIRST_DECISION
+RAMP_FIRST = 16
+BELOW = 2.5e-3
+EXTENT = 0.02
+INPUTS = ("v(xdut.tap)", "v(xdut.ref)")
+DIVIDED = ("v(xdut.tap)", "v(rail)")
+
+# XSPICE lowers trtol from 7 to 1 when a circuit holds 'A' devices, which doubled the time
+# points of the search; the search takes the same 7 as every other transient
+SEARCH_TRTOL = 7
 
 
 def compile_logic(folder):
@@ -135,10 +152,22 @@ def fixed_code_lines(code, vdd, trim_run=False):
     return lines
 
 
-def carried_reader(ng, apply, extra=(), lift=LIFT):
-    """Threshold reads of the running part; the lift clears the hysteresis of up to 65 mV with margin."""
+def carried_reader(ng, apply, extra=(), lift=LIFT, first=RAMP_FIRST):
+    """Threshold reads of the running part; the lift clears the hysteresis of up to 65 mV with margin.
+
+    A rail step settles by 0.51, 0.58 and 0.43 a cycle at tt, ss_cold and ff_hot (rail_step), so the
+    ratio of 0.6 bounds every corner.
+    """
     return CarriedReader(ng, "v(flag)", "v(core)", apply, ratio=SETTLE_RATIO, tolerance=SETTLE_TOLERANCE,
-                         first=FIRST_DECISION, step=10e-9, extra=extra, lift=lift)
+                         first=first, step=10e-9, extra=extra, lift=lift, inputs=INPUTS, divided=DIVIDED)
+
+
+def falling(read, centre, above=ABOVE, resolution=RESOLUTION):
+    return read.falling(centre + above, resolution, EXTENT, 2 * above)
+
+
+def rising(read, centre, resolution=RISING_RESOLUTION):
+    return read.rising(centre - BELOW, resolution, EXTENT, 2 * BELOW)
 
 
 def read_code(ng, names, supply):
@@ -155,12 +184,16 @@ def run(folder, log, rising_points=POINTS[:1]):
     vvp = cosim_path(compile_logic(folder))
     ng.circuit(common + analog_lines(TRIM_VDD, design.TRIM_RAIL_V) + search_lines(vvp, design.MIDDLE_CODE) + witness_lines())
     ng.command(f"option temp={TRIM_TEMP}")
+    ng.command("save " + " ".join([WITNESS, "v(trim_done_cell)"] + [f"v(trim_code{b}_cell)" for b in range(5)]))
+    ng.command(f"set xtrtol={SEARCH_TRTOL}")
     ng.command(f"tran 10n {SEARCH_STOP:.6g}")
+    ng.command("unset xtrtol")
     witness_search = ng.vector(WITNESS)[0]
     done = logic_level(ng.vector("v(trim_done_cell)")[-1], TRIM_VDD)
     if not done:
         raise MeasurementError("the trim search never finished")
     code = read_code(ng, [f"v(trim_code{b}_cell)" for b in range(5)], TRIM_VDD)
+    ng.command("delete all")
     ng.command("destroy all")
     print(f"code = {code}")
 
@@ -168,13 +201,13 @@ def run(folder, log, rising_points=POINTS[:1]):
     ng.circuit(common + analog_lines(TRIM_VDD, design.TARGET_V) + fixed_code_lines(code, TRIM_VDD) + witness_lines())
     ng.command(f"option temp={TRIM_TEMP}")
     ng.command("op")
-    witness_bisection = ng.vector(WITNESS)[0]
+    witness_reads = ng.vector(WITNESS)[0]
     ng.command("destroy all")
-    if abs(witness_bisection - witness_search) > 1e-9 * abs(witness_search):
-        raise SimulationError(f"mismatch draw differs between the two circuits ({witness_search:.9g} and {witness_bisection:.9g} A)")
+    if abs(witness_reads - witness_search) > 1e-9 * abs(witness_search):
+        raise SimulationError(f"mismatch draw differs between the two circuits ({witness_search:.9g} and {witness_reads:.9g} A)")
 
-    previous = None
-    rising = []
+    previous = {}
+    rising_levels = []
     for vdd, temp in POINTS:
         ng.command(f"option temp={temp}")
         ng.command(f"alter vsupply dc={vdd}")
@@ -187,22 +220,29 @@ def run(folder, log, rising_points=POINTS[:1]):
 
         pins = [f"v(code{b})" for b in range(5)]
         read = carried_reader(ng, apply, extra=pins)
-        centre = previous if previous is not None else design.TARGET_V
-        level, steps = search(read.asserted, centre, NEAR, FAR, RESOLUTION)
-        previous = level
+        # the trimmed threshold lies within a step of the target, and moves less with the supply
+        # than with temperature, so each read starts from the last one at its temperature
+        if temp in previous:
+            level = falling(read, previous[temp], above=ABOVE_SUPPLY)
+        elif previous:
+            level = falling(read, list(previous.values())[-1])
+        else:
+            level = falling(read, design.TARGET_V, above=NEAR)
+        previous[temp] = level
         mux_code = sum(1 << b for b, name in enumerate(pins) if logic_level(read.last[name][-1], vdd))
-        results.append((vdd, temp, level, mux_code, steps))
-        print(f"point {vdd:.2f} V {temp} C: threshold {level:.5f} V, code at the mux {mux_code}, {steps} steps")
+        results.append((vdd, temp, level, mux_code, read.decision + 1))
+        print(f"point {vdd:.2f} V {temp} C: threshold {level:.5f} V, code at the mux {mux_code}, "
+              f"{read.decision + 1} cycles")
 
-        # rising threshold from an asserted flag, where asked
+        # rising threshold from the asserted flag, where asked
         if (vdd, temp) in rising_points:
             span = design.nominal_release(code) - design.nominal_threshold(code)
-            release, release_steps = search(read.held, level + span, NEAR, FAR, RISING_RESOLUTION)
-            rising.append((vdd, temp, release))
-            print(f"point {vdd:.2f} V {temp} C: release {release:.5f} V, {release_steps} steps")
-        print(f"point {vdd:.2f} V {temp} C: {read.decision + 1} cycles, {read.turns} of them turning the flag")
+            release = rising(read, level + span)
+            rising_levels.append((vdd, temp, release))
+            print(f"point {vdd:.2f} V {temp} C: release {release:.5f} V")
+        print(f"point {vdd:.2f} V {temp} C: {read.decision + 1} cycles, {read.turns} of them lifting the rail")
         read.close()
-    return code, results, rising
+    return code, results, rising_levels
 
 
 def main():
@@ -221,10 +261,10 @@ def main():
         print(f"mux_code = {mux_code}")
     for vdd, temp, level, mux_code, steps in results:
         print(f"error_mv = {1e3 * (level - design.TARGET_V):.4f}")
-    falling = {(vdd, temp): level for vdd, temp, level, _, _ in results}
+    falling_levels = {(vdd, temp): level for vdd, temp, level, _, _ in results}
     for vdd, temp, release in rising:
         print(f"release_v = {release:.6f}")
-        print(f"hysteresis_mv = {1e3 * (release - falling[(vdd, temp)]):.4f}")
+        print(f"hysteresis_mv = {1e3 * (release - falling_levels[(vdd, temp)]):.4f}")
     return 0
 
 

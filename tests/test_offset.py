@@ -32,7 +32,7 @@ class Simulated(unittest.TestCase):
 
 class KnownOffset(Simulated):
 
-    def extract(self, circuit, low=-0.03, high=0.03):
+    def extract(self, circuit, low=-0.03, high=0.03, near=None):
         self.ng.circuit(circuit)
 
         def apply(difference):
@@ -40,7 +40,16 @@ class KnownOffset(Simulated):
             self.ng.command(f"alter vinn dc={1.0 - difference / 2:.9f}")
 
         read = DecisionReader(self.ng, "v(flag)", "v(core)", decisions=[1, 2], step=2e-9)
-        return find_threshold(apply, read, low, high, 20e-6)[0]
+        return find_threshold(apply, read, low, high, 20e-6, near=near)[0]
+
+    def test_offsets_from_a_near_bracket(self):
+        # inside the first bracket and beyond it, on both sides
+        for offset in (+1.3e-3, -2.5e-3, +9.0e-3, -14.0e-3):
+            self.assertAlmostEqual(self.extract(known_offset_circuit(offset), near=6e-3), offset, delta=30e-6)
+
+    def test_offset_beyond_a_near_bracket_and_the_limit_fails(self):
+        with self.assertRaises(BracketError):
+            self.extract(known_offset_circuit(+0.05), near=6e-3)
 
     def test_positive_offset(self):
         self.assertAlmostEqual(self.extract(known_offset_circuit(+4.0e-3)), 4.0e-3, delta=30e-6)
@@ -294,6 +303,107 @@ class CarriedWithHysteresis(Simulated):
             self.assertAlmostEqual(data["time"][0], 100e-9 * (last + 1), delta=2.1e-9)
             self.assertFalse(decisions[0])
             self.assertTrue(decisions[-1])
+        finally:
+            reader.close()
+
+
+def divided_circuit(falling, rising=None, high=CORE):
+    # the rail reaches the decision halved, through 145 ns; with rising given, a held flag moves
+    # the threshold there, as the shorted foot of the string does
+    threshold = f"{falling / 2}" if rising is None else f"(v(flag) > {CORE / 2} ? {rising / 2} : {falling / 2})"
+    return [
+        f"* comparator behind a halving divider, thresholds {falling} and {rising} V",
+        f"vcore core 0 dc {CORE}",
+        "vin in 0 dc 1.0",
+        "vref ref 0 dc 0",
+        "rtop in tap 145k",
+        "rbottom tap 0 145k",
+        "ctap tap 0 2p",
+        f"bflag raw 0 v=(v(tap) - v(ref) < {threshold}) ? {high} : 0",
+        "rflag raw flag 1k",
+        "cflag flag 0 20f",
+    ]
+
+
+class Ramped(Simulated):
+    RATE = 50e-6
+
+    def reader(self, lift=0.08, inputs=("v(tap)", "v(ref)")):
+        def apply(level):
+            self.ng.command(f"alter vin dc={level:.9f}")
+
+        return CarriedReader(self.ng, "v(flag)", "v(core)", apply, ratio=0.6, tolerance=1e-5, first=3, step=2e-9,
+                             lift=lift, inputs=inputs, divided=("v(tap)", "v(in)"))
+
+    def falling(self, circuit, start, lift=0.08):
+        self.ng.circuit(circuit)
+        reader = self.reader(lift)
+        try:
+            return reader.falling(start, self.RATE, 0.02, 0.004)
+        finally:
+            reader.close()
+
+    def test_falling_threshold(self):
+        self.assertAlmostEqual(self.falling(divided_circuit(1.0011), 1.003), 1.0011, delta=1.5 * self.RATE)
+
+    def test_falling_threshold_far_under_the_start(self):
+        self.assertAlmostEqual(self.falling(divided_circuit(0.9952), 1.003), 0.9952, delta=1.5 * self.RATE)
+
+    def test_falling_threshold_over_the_start(self):
+        # the flag asserts while the start is held, so the start moves up and the read is made again
+        self.assertAlmostEqual(self.falling(divided_circuit(1.0053, 1.0553), 1.003), 1.0053, delta=1.5 * self.RATE)
+
+    def test_both_thresholds_with_hysteresis(self):
+        for falling, rising in ((1.0011, 1.0517), (0.9952, 1.0383)):
+            self.ng.circuit(divided_circuit(falling, rising))
+            reader = self.reader()
+            try:
+                found_falling = reader.falling(1.003, self.RATE, 0.02, 0.004)
+                found_rising = reader.rising(found_falling + 0.045, self.RATE, 0.02, 0.004)
+            finally:
+                reader.close()
+            self.assertAlmostEqual(found_falling, falling, delta=1.5 * self.RATE)
+            self.assertAlmostEqual(found_rising, rising, delta=1.5 * self.RATE)
+
+    def test_rising_threshold_under_the_start(self):
+        # the flag releases while the start is held, so the start moves down
+        self.ng.circuit(divided_circuit(1.0011, 1.0517))
+        reader = self.reader()
+        try:
+            reader.falling(1.003, self.RATE, 0.02, 0.004)
+            self.assertAlmostEqual(reader.rising(1.055, self.RATE, 0.02, 0.004), 1.0517, delta=1.5 * self.RATE)
+        finally:
+            reader.close()
+
+    def test_hold_ends_once_settled(self):
+        # 145 ns against the 100 ns clock settles by 0.5 a cycle, faster than the bound of 0.6
+        self.ng.circuit(divided_circuit(1.0011))
+        reader = self.reader(lift=0.0)
+        try:
+            reader.falling(1.003, self.RATE, 0.02, 0.004)
+            reader.apply(1.003)
+            self.assertTrue(reader._hold_at(1.05, turn=True))
+            start = reader.decision
+            self.assertTrue(reader._hold_at(1.003, turn=True))
+            self.assertLess(reader.decision - start, reader.settle(1.003 - 1.05))
+            self.assertLess(reader._remaining(), reader.tolerance)
+        finally:
+            reader.close()
+
+    def test_garbled_flag_fails(self):
+        with self.assertRaises(MeasurementError):
+            self.falling(divided_circuit(1.0011, high=CORE / 2), 1.003)
+
+    def test_flag_that_never_turns_fails(self):
+        with self.assertRaises(MeasurementError):
+            self.falling(divided_circuit(0.97), 1.003)
+
+    def test_read_without_inputs_fails(self):
+        self.ng.circuit(divided_circuit(1.0011))
+        reader = self.reader(inputs=None)
+        try:
+            with self.assertRaises(MeasurementError):
+                reader.falling(1.003, self.RATE, 0.02, 0.004)
         finally:
             reader.close()
 
