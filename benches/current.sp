@@ -1,4 +1,4 @@
-TARMON current: rail and core current with the trim logic in kit cells, 20 cycles idle and 20 cycles of a search
+TARMON current: rail and core current with the trim logic in kit cells, 10 cycles idle and 20 cycles of a search
 .include spice/tarmon_core.spice
 .include spice/tarmon.spice
 .include build/logic/tarmon_trim.spice
@@ -26,10 +26,10 @@ rcode_in2 code_in2 0 1k
 rcode_in3 code_in3 0 1k
 rcode_in4 code_in4 core 1k
 
-* reset released in the second clock high, trim_run raised in the low phase before the edge at 2.65 us
+* reset released in the second clock high, trim_run raised in the low phase before the edge at 1.65 us
 vreset reset_source 0 pwl(0 0 170n 0 171n {vdd})
 rreset reset_source rst_n 1k
-vtrim trim_source 0 pwl(0 0 2.62u 0 2.621u {vdd})
+vtrim trim_source 0 pwl(0 0 1.62u 0 1.621u {vdd})
 rtrim trim_source trim_run 1k
 
 xlogic clk rst_n trim_run flag code_in4 code_in3 code_in2 code_in1 code_in0
@@ -44,18 +44,18 @@ cflag flag 0 20f
 
 .save i(vrail) i(vsupply) i(vclock) v(core) v(flag) v(trim_run) v(code0) v(code1) v(code2) v(code3) v(code4)
 .control
-tran 1n 5.15u 0 10n
-meas tran rail_idle avg i(vrail) from=0.55u to=2.55u
-meas tran core_idle avg i(vsupply) from=0.55u to=2.55u
-meas tran clock_idle avg i(vclock) from=0.55u to=2.55u
-meas tran rail_search avg i(vrail) from=3.15u to=5.15u
-meas tran core_search avg i(vsupply) from=3.15u to=5.15u
+tran 1n 4.15u 0 10n
+meas tran rail_idle avg i(vrail) from=0.55u to=1.55u
+meas tran core_idle avg i(vsupply) from=0.55u to=1.55u
+meas tran clock_idle avg i(vclock) from=0.55u to=1.55u
+meas tran rail_search avg i(vrail) from=2.15u to=4.15u
+meas tran core_search avg i(vsupply) from=2.15u to=4.15u
 * code 16 from code_in while idle, then the trial of bit 4 for 24 cycles and of bit 3, as the flag stays low
 let half = v(core)/2
 let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half)
-meas tran idle_code find code at=2.5u
-meas tran first_code find code at=5.0u
-meas tran second_code find code at=5.14u
+meas tran idle_code find code at=1.5u
+meas tran first_code find code at=4.0u
+meas tran second_code find code at=4.14u
 
 let rail_idle_ua = -1e6*rail_idle
 let rail_search_ua = -1e6*rail_search

@@ -215,9 +215,15 @@ Out_latch state flips for a nanosecond
    and at reltol 1e-4 or 3e-4 or trtol 1 the same sequence ran with no short pulse, so
    the flip is numerical (scratch runs of the chatter search and holds). A carried read
    samples each decision 4 ns after the clock falls, about 50 ns after the pulse has
-   ended, and never sees it, but the ``chatter`` bench counts every edge, so it runs at
-   reltol 3e-4, which costs it 2.8 times the CPU. ngspice takes no change of reltol between a ``stop`` and a ``resume``,
-   so the whole bench runs at it.
+   ended, and never sees it, but the ``chatter`` bench counts every edge, so it ran at
+   reltol 3e-4, which cost it 2.8 times the CPU. ngspice takes no change of reltol
+   between a ``stop`` and a ``resume``, so the whole bench runs at it.
+   In the CI run on a clean clone of c62ef4e, the bench counted two edges at ss_cold,
+   1 mV under the trip. A scratch run with the latch's nodes saved showed the state pair
+   set for 7 ns in the evaluation of a decision whose outputs hung near 0.6 V, with
+   ``set_b``, ``clear_b`` and ``hold_b`` all high, until that decision resolved to a clear
+   and cleared it; the next decision set the flag. The same run at reltol 1e-4 counted no
+   edge, in 233 s of CPU at ss_cold, so the bench now runs at 1e-4.
 
 Icarus runs once in a process
    In ``d_cosim``, Icarus refuses a second analysis in the same process ("This VVP
@@ -231,6 +237,65 @@ Unknown levels from the input bridges
    kit's clock-gate model took the clock's edge into the unknown as a rising edge, so the
    search started one cycle early. The bridges now switch at half the core with no
    unknown band.
+
+CI past its landing limit on a slow host
+   A clean clone of 436e7e1, run as CI runs it on a host where the monitor bench at tt
+   took 265 s of CPU against 81 s on the host of the kept run, failed after 103.6
+   minutes: every model run passed its 30-minute time-out, so model_agreement,
+   hysteresis_points and hysteresis_agreement had no figure. A trim sample there took
+   908 s, 3.4 times the monitor bench. A read's decisions cost what any cycle of the
+   macro costs, so the cost lay in the number of cycles that the bisection took, about 90
+   a falling point, and in the search's time points (next note). Threshold reads now hold
+   a settled start and ramp the rail through the trip, the model's residue runs take 2 ns
+   steps, the offset reads start from a 6 mV bracket, and every bench's time-out is at
+   least four times its longest run on such a host. CI prints the monitor bench's CPU as
+   its unit and its own wall time in it. A faster search, at trtol 7, was tried and
+   dropped (next note).
+
+Search at trtol 7 depends on the environment
+   ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE 'A' devices
+   ("Reducing trtol to 1 for xspice 'A' devices"), so the trim search, with the RTL in
+   ``d_cosim``, takes 101 time points a cycle against 49 for the same circuit without the
+   logic, and 1.26 s of CPU a cycle against 0.46 to 0.49 s (scratch runs at tt, four to
+   six at once). ``perf`` put 92 % of a trim sample's samples in libngspice and 0.2 % in
+   Python, and a transient paused at every decision cost no more than a plain one (0.47
+   against 0.49 s a cycle), so neither the pauses nor the vector copies were the cost.
+   ``set xtrtol=7`` gave the search the trtol of every other transient at half the CPU,
+   and in the working tree every sample trimmed as before but one near a code edge. In the
+   CI run on a clean clone of c62ef4e, though, the eight samples at ss_cold trimmed to
+   codes 13, 4, 5, 4, 13, 13, 4 and 13, and four of them could not be read. The same
+   ``signoff sim`` in that clone with the same empty HOME and CI=true gave 13 and 4 again,
+   while the working tree gave 14 and 18, with identical netlists, headers and logic,
+   and its transient took other time steps from the first one on. With trtol 1 both
+   places gave 14 and 18. A scratch copy of the trim run, at trtol 1 but saving only the
+   search's outputs, gave code 4 for the nominal part at ss_cold in two of three runs,
+   while a plain script of the same search gave 16 in every one of its runs, with or
+   without the saves, and dumping the waveforms made the failing case pass. The outcome
+   therefore rests on something that moves with the process's memory: under valgrind,
+   the first cycles of the search read uninitialised values in ``digital.cm``, the code
+   models of the bridges. The search runs at trtol 1 and saves every node again, as in the
+   runs that CI had passed before, and the cause in ngspice was not traced further.
+
+Carried reads kept every node
+   The carried reader ran ``delete all`` before each pause, and ngspice's ``delete``
+   removes saved nodes as well as stops, so every node of the macro was kept and a trim
+   process held 1.07 GB. The reader now saves the vectors that it reads before the
+   transient starts and deletes only its own stop, by the number that ``status`` lists.
+   The search, which runs before any read, still keeps every node (previous note), and
+   a trim process peaks at 0.71 GB (``/usr/bin/time``, eight samples at tt).
+
+Reads of one part move with the decision they land on
+   Ramp reads of the same part after holds of 10, 25, 40 and 70 decisions from the
+   operating point gave 3.00245, 3.00252, 3.00255 and 3.00256 V (sample 3 at 27 C, 1.8 V)
+   and 3.00157, 3.00176, 3.00185 and 3.00147 V (sample 5 at 125 C, 1.98 V), scratch runs
+   at tt. The input difference had settled to 0.003 mV at the rail by decision 16 and
+   stayed within 0.01 mV of its end value to decision 150, so it is the comparator's trip
+   that moves, by up to 0.4 mV at the rail at 125 C. A held level shows the same: sample 5
+   asserted at 3.0016 V only after 26 decisions, and never at 3.0020 V in 100. A threshold read is
+   therefore repeatable only to that band, whatever its resolution, and the ramp reads
+   differ from the bisection they replaced by up to 0.48 mV at single points (design
+   review, S1). The anchor waits for decision 16, where the input difference has
+   settled; nothing in the bench can fix a trip that moves.
 
 Model, logic and flow
 ---------------------

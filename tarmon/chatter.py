@@ -13,9 +13,10 @@ OFFSETS_MV = [10, 3, 1, -1, -3, -10]
 NEAR_MV = 1
 CYCLES = 50
 
-# at the default reltol of 1e-3 the out_latch's state pair was seen to flip for about 1 ns on
-# a decision of small overdrive, which this bench would count as two edges; 3e-4 holds it
-ACCURACY = [".options reltol=3e-4"]
+# the out_latch's state pair was seen to flip, with neither set nor clear active, for about
+# 1 ns at the default reltol of 1e-3 and for 7 ns at 3e-4 during a slow decision at ss_cold,
+# which this bench would count as two edges; 1e-4 holds it
+ACCURACY = [".options reltol=1e-4"]
 
 
 def events(time, flag, core, offset):

@@ -19,6 +19,9 @@ SETUP = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set no
 # the bracket of an offset read starts at about three sigma of the core's offset
 OFFSET_NEAR = 6e-3
 
+# a ramp's inputs move by at most one step a decision; a larger move is a disturbance
+JUMP = 3
+
 
 class DecisionReader:
     """Runs one transient from the operating point and reads the flag after chosen decisions."""
@@ -268,21 +271,35 @@ class CarriedReader:
         divider's ratio there.
         """
         anchor, slope = self.sampled[self.decision]
-        previous = anchor
+        differences = [anchor]
         for count in range(1, int(math.ceil(extent / abs(step) - 1e-9)) + 1):
             level = start + count * step
             self.set_level(level)
             self.level = level
             verdict = self._advance(self._next())[-1]
-            difference, _ = self.sampled[self.decision]
+            differences.append(self.sampled[self.decision][0])
             if verdict == turn:
-                trip = 0.5 * (previous + difference)
+                # a decision at the trip can resolve late: it may turn the flag after its own
+                # read, so that the next evaluation sees the switched string, or kick the
+                # inputs so far that the next one turns. Either way the inputs jump by more
+                # than the ramp moves them, and the turn is given to the decision before.
+                jump = abs(differences[-1] - differences[-2])
+                if self._turned_before(self.decision, turn) or jump > JUMP * abs(step) * slope:
+                    if count == 1:
+                        return None
+                    differences.pop()
+                trip = 0.5 * (differences[-2] + differences[-1])
                 found = start + (trip - anchor) / slope
                 self.history.append((start, level, count, found))
                 return found
-            previous = difference
         raise MeasurementError(f"the flag did not turn {'on' if turn else 'off'} within {extent * 1e3:.3g} mV "
                                f"of {start:.6g}")
+
+    def _turned_before(self, decision, turn):
+        """Whether the flag already read turn when the inputs of decision were sampled."""
+        instant = self._instant(decision)
+        time = self.last["time"]
+        return logic_level(at(time, self.last[self.flag], instant), at(time, self.last[self.supply], instant)) == turn
 
     def _ramp_read(self, start, rate, extent, move, tries, turn):
         if not self.inputs:
@@ -300,7 +317,9 @@ class CarriedReader:
             if self.lift and self.state is not (not turn):
                 self.turn_to(not turn, start + self.lift if turn else start - self.lift)
             if self._hold_at(start, turn):
-                return self._ramp(start, -rate if turn else rate, extent, turn)
+                found = self._ramp(start, -rate if turn else rate, extent, turn)
+                if found is not None:
+                    return found
             start += move
         raise MeasurementError(f"the flag turned {'on' if turn else 'off'} at every start up to {start - move:.6g}")
 

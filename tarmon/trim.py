@@ -47,9 +47,6 @@ EXTENT = 0.02
 INPUTS = ("v(xdut.tap)", "v(xdut.ref)")
 DIVIDED = ("v(xdut.tap)", "v(rail)")
 
-# XSPICE lowers trtol from 7 to 1 when a circuit holds 'A' devices, which doubled the time
-# points of the search; the search takes the same 7 as every other transient
-SEARCH_TRTOL = 7
 
 
 def compile_logic(folder):
@@ -184,16 +181,14 @@ def run(folder, log, rising_points=POINTS[:1]):
     vvp = cosim_path(compile_logic(folder))
     ng.circuit(common + analog_lines(TRIM_VDD, design.TRIM_RAIL_V) + search_lines(vvp, design.MIDDLE_CODE) + witness_lines())
     ng.command(f"option temp={TRIM_TEMP}")
-    ng.command("save " + " ".join([WITNESS, "v(trim_done_cell)"] + [f"v(trim_code{b}_cell)" for b in range(5)]))
-    ng.command(f"set xtrtol={SEARCH_TRTOL}")
+    # XSPICE runs the search at trtol 1, at twice the time points of trtol 7; with trtol 7, or
+    # with only the read vectors saved, its codes came out differently from run to run
     ng.command(f"tran 10n {SEARCH_STOP:.6g}")
-    ng.command("unset xtrtol")
     witness_search = ng.vector(WITNESS)[0]
     done = logic_level(ng.vector("v(trim_done_cell)")[-1], TRIM_VDD)
     if not done:
         raise MeasurementError("the trim search never finished")
     code = read_code(ng, [f"v(trim_code{b}_cell)" for b in range(5)], TRIM_VDD)
-    ng.command("delete all")
     ng.command("destroy all")
     print(f"code = {code}")
 

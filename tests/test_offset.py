@@ -325,6 +325,26 @@ def divided_circuit(falling, rising=None, high=CORE):
     ]
 
 
+def switched_circuit(delay):
+    # a held flag shortens the divider's ratio from 0.5 to 0.475, as S_h does, through a
+    # flag that turns a delay after the decision, so a turn can land after its own read
+    return [
+        f"* comparator whose held flag lowers the divider ratio, flag {delay} late",
+        f"vcore core 0 dc {CORE}",
+        "vin in 0 dc 1.0",
+        "vref ref 0 dc 0",
+        "rtop in tap 145k",
+        "rbottom tap 0 145k",
+        "ctap tap 0 2p",
+        f"bflag raw 0 v=(v(tap) - v(ref) < 0.50055) ? {CORE} : 0",
+        f"tdelay raw 0 late 0 z0=50 td={delay}",
+        "rlate late 0 50",
+        "rflag late flag 1k",
+        "cflag flag 0 20f",
+        f"bshift tap 0 i=v(flag) / {CORE} * v(tap) / 1.379meg",
+    ]
+
+
 class Ramped(Simulated):
     RATE = 50e-6
 
@@ -389,6 +409,19 @@ class Ramped(Simulated):
             self.assertLess(reader._remaining(), reader.tolerance)
         finally:
             reader.close()
+
+    def test_flag_that_turns_after_its_read(self):
+        # falling at 2 x 0.50055 V; rising where 0.475 of the rail reaches 0.50055 V
+        for delay in ("5n", "45n", "70n"):
+            self.ng.circuit(switched_circuit(delay))
+            reader = self.reader()
+            try:
+                found_falling = reader.falling(1.003, self.RATE, 0.02, 0.004)
+                found_rising = reader.rising(found_falling + 0.045, self.RATE, 0.02, 0.004)
+            finally:
+                reader.close()
+            self.assertAlmostEqual(found_falling, 1.0011, delta=2 * self.RATE)
+            self.assertAlmostEqual(found_rising, 0.50055 / 0.475, delta=2 * self.RATE)
 
     def test_garbled_flag_fails(self):
         with self.assertRaises(MeasurementError):

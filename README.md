@@ -128,9 +128,13 @@ The figures below are from the CI run named under Results.
 
 ## Threshold reads
 
-The trim, chatter and model benches bisect the rail threshold in one transient that is carried through the whole search, so the part keeps running between levels. The first level is read at decisions 10 and 11 after the operating point. Every later level is applied in precharge and held until a rail step of its size has settled to 0.02 mV, taking a step response that shrinks by 0.55 a cycle, and is then read at the next two decisions. Each decision is read 4 ns after the clock falls, where the out_latch holds it through precharge. The bracket starts at ±3 mV around the target or the previous point and is doubled on the side whose check fails. A search that cannot bracket the threshold or runs past 2000 cycles fails. Falling reads stop at 0.1 mV and rising reads at 0.5 mV.
+The trim, chatter and model benches read the rail threshold of the running part in one transient for each supply and temperature point, so the part keeps running between reads. At every decision the reader samples the comparator's input difference (tap less ref, half a nanosecond before evaluation starts), the divider's ratio (tap over rail) and the flag, 4 ns after the clock falls, where the out_latch holds the decision through precharge.
 
-With the flag asserted the part holds it until the rail rises through the rising threshold, so every read starts from a known flag. A falling read starts from a released flag: after a read that asserted, the rail is lifted 80 mV above the level until a decision releases the flag, at most 20 decisions, and only then set to the level. A rising read starts from an asserted flag, after the rail is dropped 80 mV below the level in the same way. A falling read therefore always approaches its level from above and a rising one from below, and the held flag keeps the first decision that turns it, so a read stops at that decision. A level with no turning decision waits for the whole settling time and its two reads. The trim bench reads the falling threshold at the five points and the rising one at the trim point, and the model bench reads both at the five points for the nominal part.
+A falling read starts from a released flag. The rail is held at a start level above the threshold until the input difference has settled, and then lowered by 0.1 mV a decision until a decision asserts the flag. The trip lies between the input differences of that decision and the one before, and is taken at their middle. A decision that resolves late can turn the flag after its own read, and the hysteresis switch then moves the tap before the next evaluation, so where the flag has already turned when the next inputs are sampled, the turn is given to the decision before. It is carried back to the rail through the settled difference at the start and the divider's ratio there, so the tap's lag behind the moving rail does not enter the figure. A rising read starts from the asserted flag, rises by 0.5 mV a decision and stops at the first release. The resolution of both reads is their step, ±0.05 and ±0.25 mV at the rail, as for the bisection that they replaced.
+
+The hold at the start ends when the change of the input difference from one decision to the next, taken as a single-pole response that shrinks by at most 0.6 a cycle, leaves less than 0.02 mV at the rail. A rail step settles by 0.51, 0.58 and 0.43 a cycle at tt, ss_cold and ff_hot (`rail_step` design bench), and a sum of steps through that one pole settles as one exponential, so the hold counts from the step actually applied, the switching of the hysteresis switch included. It never ends later than a step of the applied size needs at 0.6 a cycle, nor before decision 16 after the operating point, where the difference had settled to 0.003 mV at the rail (scratch run at tt and at 1.98 V, 125 C). The operating point often comes up with the flag held, so every transient starts with the rail 80 mV above the start, for a falling read, until a decision releases the flag. A start that turns the flag while it is held lies on the wrong side of the threshold, and the read moves it twice its margin further and starts again.
+
+The first falling read of the trim bench starts 3 mV above 3.000 V, a read at a new temperature 2.4 mV above the last threshold, and a read at a new supply 0.8 mV above the last threshold at its temperature. A rising read starts 2.5 mV below the last falling threshold plus the nominal hysteresis of the trimmed code. A read that does not turn the flag within 20 mV, or a transient past 2000 cycles, fails.
 
 Without hysteresis the running part did not settle to one decision near its threshold. The decision kick that lingers in the input networks made the flag assert in a repeating pattern over a band of about 0.5 mV of the rail. The `settling` design bench, which holds trim_run high and so reads the part without hysteresis as the search sees it, measured the asserted share of decisions 20 to 59 around the read at decisions 30 to 31 (schematic core, before it was drawn):
 
