@@ -166,22 +166,22 @@ block runs at the same corner. Limits are the specification's.
    * - threshold error after trim, 8 mismatch samples, five supply and temperature points each
      - extracted
      - -1.4 to +5.6 mV
-     - -1.9 to +5.3 mV
-     - -3.0 to +3.8 mV
+     - -1.9 to +5.4 mV
+     - -3.0 to +3.5 mV
      - ±15 mV
      - CI, trimmed_error
    * - rising less falling threshold after trim, the same samples at 27 C and 1.8 V
      - extracted
-     - 48.3 to 50.3 mV
-     - 48.3 to 49.9 mV
-     - 48.9 to 49.9 mV
+     - 48.5 to 50.0 mV
+     - 48.3 to 49.8 mV
+     - 48.6 to 50.6 mV
      - 35 to 65 mV
      - CI, hysteresis
    * - rising less falling threshold after trim, nominal part, five points
      - extracted
-     - 48.7 to 49.4 mV
-     - 48.7 to 49.8 mV
-     - 48.7 to 49.8 mV
+     - 48.5 to 49.5 mV
+     - 48.4 to 49.7 mV
+     - 48.6 to 50.1 mV
      - 35 to 65 mV
      - CI, hysteresis_points
    * - raw trip error at code 16, and release error against the nominal rising threshold (raw)
@@ -193,9 +193,9 @@ block runs at the same corner. Limits are the specification's.
      - CI, function
    * - raw threshold at code 16, 27 C and 1.8 V (raw)
      - extracted
-     - 3.0024 V
+     - 3.0023 V
      - 3.0021 V
-     - 3.0027 V
+     - 3.0025 V
      - 
      - CI, model bench
    * - trim step at the rail, mean of 31
@@ -242,23 +242,23 @@ block runs at the same corner. Limits are the specification's.
      - CI, rail_current
    * - core current, trim logic idle and searching
      - extracted, logic as kit cells
-     - 9.72, 15.48 uA
+     - 9.73, 15.47 uA
      - 
      - 
      - ≤ 30 uA
      - CI, core_current
    * - model falling threshold less transistors' after trim, five points
      - model, extracted
-     - -0.11 to +0.29 mV
-     - 0.00 to +0.37 mV
-     - -0.22 to +0.24 mV
+     - -0.11 to +0.27 mV
+     - -0.05 to +0.18 mV
+     - -0.43 to 0.00 mV
      - ±3 mV
      - CI, model_agreement
    * - model rising threshold less transistors' after trim, five points
      - model, extracted
-     - +0.04 to +0.52 mV
-     - -0.44 to +0.60 mV
-     - -0.26 to +0.52 mV
+     - 0.00 to +0.37 mV
+     - -0.45 to +0.35 mV
+     - -0.42 to +0.32 mV
      - ±3 mV
      - CI, hysteresis_agreement
    * - flag edges after the first assertion, rail held 1, 3 and 10 mV above and below the settled trip for 50 cycles
@@ -422,8 +422,8 @@ the falling threshold that the part shows in use, from a released flag, is 3.002
 scratch run of both reads in one transient, extracted core). A code is therefore kept
 only when its falling threshold lies about 0.66 mV above the trim rail, and the trimmed
 falling threshold at 27 C falls within about -2.3 to +3.7 mV of 3.000 V rather than ±3 mV.
-The eight samples a corner of the CI run lie within -2.0 to +3.6 mV there, with means of
-+1.30, +0.91 and +0.76 mV at tt, ss_cold and ff_hot. A trim rail about 0.3 mV lower
+The eight samples a corner of the CI run lie within -1.9 to +3.8 mV there, with means of
++1.33, +0.99 and +0.72 mV at tt, ss_cold and ff_hot. A trim rail about 0.3 mV lower
 would centre the window. The trim procedure keeps 2.997 V, and the error budget holds
 the shift.
 

@@ -106,12 +106,12 @@ apply; the core check's behaviour with no bias current is in R1.
      - moderate
      - Separate analyses at -40 and 125 C lost the searched code or searched again.
      - One search with the RTL in ``d_cosim``, then ``code_in`` takes the found code with
-       ``trim_run`` low and the threshold is bisected at five supply and temperature
+       ``trim_run`` low and the threshold is read at five supply and temperature
        points; the code at the mux is printed at each point; an unfinished search gives
        no figure.
      - ``trimmed_error`` row.
-     - Met at every corner. Icarus runs once a process, so the bisection is a second
-       circuit in the same ngspice with the same seed; a witness transistor shows the
+     - Met at every corner. Icarus runs once a process, so the threshold reads run in a
+       second circuit in the same ngspice with the same seed; a witness transistor shows the
        same mismatch draw. The planted copy that leaves ``code_in`` at 16 is not built
        yet.
    * - R8
@@ -231,7 +231,8 @@ less reference at the decision instant moved from +0.64 mV at the operating poin
        ``alter``). The first level is read at decisions 10 and 11, every later level is
        held until a rail step of its size has settled to 0.02 mV at a factor of 0.55 a
        cycle, then read at two decisions. The bracket starts at 3 mV and widens on a
-       failed end; both searches stop at 0.1 mV.
+       failed end; both searches stop at 0.1 mV. A ramp read on settled decisions later
+       replaced the bisection (CI1 below).
      - ``settling`` design bench at tt and ss_cold: code-16 threshold read at decisions
        3 to 4, 12 to 15 and 30 to 31 after an operating point and by the carried read,
        and the offset bench's core read at decisions 1 to 2, 12 to 15 and 30 to 31.
@@ -693,3 +694,150 @@ threshold at 27 C falls within about -2.3 to +3.7 mV. The CI run's 24 samples li
 against a window of ±3 mV before hysteresis. The plan's budget of ±2 mV for votes near the
 edge holds it. The model's population still places the search at the released falling
 threshold and does not carry this shift.
+
+Review of CI on a slow host and of the top-cell plan
+-----------------------------------------------------
+
+A clean clone of 436e7e1 was run as CI runs it, with an empty HOME, on a host where the
+monitor bench at tt took 265 s of CPU against 81 s on the host of the kept CI output.
+It failed after 103.6 minutes (23.5 units of that bench) because every model run passed
+its time-out. The plan's section on the drawn macro was read by one reviewer who had no
+part in it (T1 to T5). Every finding was accepted. CI1 to CI3 are that review's S1 to S3,
+renamed here because the first table already has an S1 and an S2. T1 to T5 bind the top
+cell, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 22 20 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Result
+   * - CI1
+     - serious
+     - CI took 103.6 minutes on the slow host, past the model bench's 30-minute time-out
+       at every corner; a trim sample there took 3.4 units and the model run more than
+       6.8.
+     - Threshold reads hold a settled start and ramp the rail through the trip (README,
+       Threshold reads), offset reads start from a 6 mV bracket, the model's residue
+       runs take 2 ns steps, the current bench idles for 10 cycles in place of 20, and
+       every bench's time-out is four times its longest run on such a host. ``.ci/run``
+       prints the monitor bench's CPU as its unit and its wall time in that unit.
+     - ``.ci/run`` on a clean clone; the README's run-time table.
+     - ``.ci/run`` on a clean clone of 0351d81 with an empty HOME passed in 33.7
+       minutes, 11.8 units of the monitor bench's 172 s of CPU on that host, against
+       22.9 units for the kept run of 0a819ea; on the slow host that is about 52
+       minutes. A trim sample takes 1.58 units and a model run 2.68, against 2.80 and
+       5.79 before on that host (README, Run time). Every row keeps its samples,
+       corners and points, and ``signoff/tarmon.toml`` ends in SIGNOFF PASS with 4 of 4
+       faults caught.
+   * - CI2
+     - moderate
+     - The carried reader's ``delete all`` kept every node (1.07 GB a trim process), and
+       a trim cycle cost 1.47 s against 0.83 s for the monitor deck, with the cause not
+       found.
+     - The reader saves what it reads and deletes only its own stop. A profile placed the
+       cost.
+     - ``perf`` on eight trim samples; scratch transients with and without a pause at
+       every decision; memory and CPU of the trim bench under ``/usr/bin/time``.
+     - 92 % of the trim's CPU lay in libngspice and 0.2 % in Python. A transient paused
+       at every decision cost 0.47 s a cycle against 0.49 s without pauses (scratch, tt,
+       four to six runs at once), and reading the vectors took microseconds. The search
+       with ``d_cosim`` took 101 time points a cycle against 49, because XSPICE sets
+       trtol to 1, at 1.26 s a cycle; it stays so, since at trtol 7 its codes changed
+       from run to run (failure notes). The rest was the number of cycles: a falling
+       bisection took about 90 a point. The ramp read takes 37 on average and 81 at
+       most (the 120 falling reads of the CI run of 0351d81), so a trim sample runs 203
+       cycles on average after its 126-cycle search, against about 490.
+   * - CI3
+     - minor
+     - The failure note on the out_latch's one-nanosecond flip said that a carried read
+       samples 5 ns before the next edge.
+     - The note says 4 ns after the clock falls.
+     - Reading.
+     - Mended, with the flip seen again at reltol 3e-4 at ss_cold (failure notes).
+   * - T1
+     - serious
+     - The top's schematic would include ``cwire_tail`` through ``tarmon_core.spice``, an
+       ideal capacitor that LVS refuses.
+     - Every wire-load estimate moves to one file that only schematic runs include.
+     - LVS of the top.
+     - Open: the top cell is not drawn.
+   * - T2
+     - serious
+     - A flat macro renames ``v(xdut.xlatch.hold_b)``, so the powerup and mode posts would
+       find no column.
+     - Decks name probed nodes with ``let`` and the posts read those names.
+     - powerup and mode on the flat macro.
+     - Open: the top cell is not drawn. The carried reads of the trim, chatter and model
+       benches also probe ``v(xdut.tap)`` and ``v(xdut.ref)`` and will need the same.
+   * - T3
+     - serious
+     - A divider layout script that takes sizes but not terminal nets from the generator
+       would miss ``hyst_ignores_trim_run``.
+     - The layout script takes each device's terminal nets from the generator's table.
+     - ``signoff run signoff/tarmon.toml --only faults`` with the divider drawn.
+     - Open: the divider is not drawn.
+   * - T4
+     - moderate
+     - A flat extraction adds dummies and wiring to every macro bench, and 15 to 20 % more
+       CPU would put the old run past its limits.
+     - Time one trim sample and one model run on the flat extraction before its layout
+       key goes in, and keep the whole run within the budget.
+     - The run-time table in units.
+     - Open for the flat macro. The table now counts every bench in units (README).
+   * - T5
+     - minor
+     - The floor plan's 15,000 um2 was below the leaves' measured outlines (about
+       17,600 um2).
+     - Take the floor plan from the leaves' measured outlines.
+     - The top's area figure.
+     - Open: the top cell is not drawn.
+
+Figures before and after the change of the threshold reads, from the CI runs on clean
+clones of 0a819ea (bisection) and 0351d81 (ramp reads), extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24
+
+   * - Row, tt / ss_cold / ff_hot
+     - 0a819ea
+     - 0351d81
+   * - trimmed_error
+     - -1.4..+5.6 / -1.9..+5.3 / -3.0..+3.8 mV
+     - -1.4..+5.6 / -1.9..+5.4 / -3.0..+3.5 mV
+   * - hysteresis
+     - 48.3..50.3 / 48.3..49.9 / 48.9..49.9 mV
+     - 48.5..50.0 / 48.3..49.8 / 48.6..50.6 mV
+   * - hysteresis_points
+     - 48.7..49.4 / 48.7..49.8 / 48.7..49.8 mV
+     - 48.5..49.5 / 48.4..49.7 / 48.6..50.1 mV
+   * - model_agreement
+     - -0.11..+0.29 / 0.00..+0.37 / -0.22..+0.24 mV
+     - -0.11..+0.27 / -0.05..+0.18 / -0.43..0.00 mV
+   * - hysteresis_agreement
+     - +0.04..+0.52 / -0.44..+0.60 / -0.26..+0.52 mV
+     - 0.00..+0.37 / -0.45..+0.35 / -0.42..+0.32 mV
+   * - core_current, idle and searching
+     - 9.72, 15.48 uA
+     - 9.73, 15.47 uA
+   * - function, flag_delay, powerup_hold, offset_sigma, noise, rail_current, trim_step,
+       latch_hold, chatter_near_trip, chatter_far, mode, logic and flow rows
+     - as in the README of 0a819ea
+     - equal to the last printed digit
+
+At tt, against a bisection run of 436e7e1 on the host of the CI run (same netlist and
+seeds, ``signoff sim``), every sample trimmed to the same code, the 40 falling thresholds
+moved by -0.01 mV on average, with a spread of 0.18 mV and at most 0.50 mV, and the
+eight hysteresis figures by at most 0.35 mV. These moves exceed the 0.1 mV
+resolution because a part's trip itself moves with the decision at which a read lands,
+by up to 0.4 mV at the rail at 125 C with the input difference settled (failure notes),
+and a bisection landed 50 to 90 decisions after the operating point where a ramp read
+lands after 20 to 40. The rising reads keep their 0.5 mV step. The ends of the ranges
+above move by at most 0.7 mV (the hysteresis at ff_hot), and every row keeps its margin:
+the largest trimmed error is 5.6 mV against a limit of 15 mV, and both agreements stay
+within ±0.5 mV against limits of ±3 mV.

@@ -284,6 +284,20 @@ Carried reads kept every node
    The search, which runs before any read, still keeps every node (previous note), and
    a trim process peaks at 0.71 GB (``/usr/bin/time``, eight samples at tt).
 
+Ramp read given a turn one decision late
+   In the CI run on a clean clone of c62ef4e, the nominal part's rising threshold at
+   ss_cold, 1.98 V and 125 C read 3.05620 V, 4.2 mV above the model, so
+   hysteresis_agreement failed. The input difference had climbed by the ramp's 0.17 mV a
+   decision to -0.01 mV, and then stood at +2.85 mV at the next decision, the one whose
+   flag read released, so the trip was placed between the two, 4.4 mV too high. The
+   decision before had resolved late, and its kick or its release had moved the tap
+   before the next evaluation. Where the inputs jump by more than three steps of the
+   ramp, or the flag has already turned when the next inputs are sampled, the read now
+   gives the turn to the decision before. The same run then read 3.05175 V, with the four
+   other points unchanged to the last digit (CI run of 0351d81). Unit cases put the flag
+   5, 45 and 70 ns behind its decision, with a held flag that lowers the divider's ratio,
+   and fail by up to 6.6 mV without the rule.
+
 Reads of one part move with the decision they land on
    Ramp reads of the same part after holds of 10, 25, 40 and 70 decisions from the
    operating point gave 3.00245, 3.00252, 3.00255 and 3.00256 V (sample 3 at 27 C, 1.8 V)
@@ -291,11 +305,11 @@ Reads of one part move with the decision they land on
    at tt. The input difference had settled to 0.003 mV at the rail by decision 16 and
    stayed within 0.01 mV of its end value to decision 150, so it is the comparator's trip
    that moves, by up to 0.4 mV at the rail at 125 C. A held level shows the same: sample 5
-   asserted at 3.0016 V only after 26 decisions, and never at 3.0020 V in 100. A threshold read is
-   therefore repeatable only to that band, whatever its resolution, and the ramp reads
-   differ from the bisection they replaced by up to 0.48 mV at single points (design
-   review, S1). The anchor waits for decision 16, where the input difference has
-   settled; nothing in the bench can fix a trip that moves.
+   asserted at 3.0016 V only after 26 decisions, and never at 3.0020 V in 100. A
+   threshold read is therefore repeatable only to that band, whatever its resolution,
+   and the ramp reads differ from the bisection they replaced by up to 0.5 mV at single
+   points (design review, CI1). The anchor waits for decision 16, where the input
+   difference has settled; nothing in the bench can fix a trip that moves.
 
 Model, logic and flow
 ---------------------

@@ -307,18 +307,23 @@ class CarriedWithHysteresis(Simulated):
             reader.close()
 
 
+HALVING_DIVIDER = [
+    f"vcore core 0 dc {CORE}",
+    "vin in 0 dc 1.0",
+    "vref ref 0 dc 0",
+    "rtop in tap 145k",
+    "rbottom tap 0 145k",
+    "ctap tap 0 2p",
+]
+
+
 def divided_circuit(falling, rising=None, high=CORE):
     # the rail reaches the decision halved, through 145 ns; with rising given, a held flag moves
     # the threshold there, as the shorted foot of the string does
     threshold = f"{falling / 2}" if rising is None else f"(v(flag) > {CORE / 2} ? {rising / 2} : {falling / 2})"
     return [
         f"* comparator behind a halving divider, thresholds {falling} and {rising} V",
-        f"vcore core 0 dc {CORE}",
-        "vin in 0 dc 1.0",
-        "vref ref 0 dc 0",
-        "rtop in tap 145k",
-        "rbottom tap 0 145k",
-        "ctap tap 0 2p",
+        *HALVING_DIVIDER,
         f"bflag raw 0 v=(v(tap) - v(ref) < {threshold}) ? {high} : 0",
         "rflag raw flag 1k",
         "cflag flag 0 20f",
@@ -330,12 +335,7 @@ def switched_circuit(delay):
     # flag that turns a delay after the decision, so a turn can land after its own read
     return [
         f"* comparator whose held flag lowers the divider ratio, flag {delay} late",
-        f"vcore core 0 dc {CORE}",
-        "vin in 0 dc 1.0",
-        "vref ref 0 dc 0",
-        "rtop in tap 145k",
-        "rbottom tap 0 145k",
-        "ctap tap 0 2p",
+        *HALVING_DIVIDER,
         f"bflag raw 0 v=(v(tap) - v(ref) < 0.50055) ? {CORE} : 0",
         f"tdelay raw 0 late 0 z0=50 td={delay}",
         "rlate late 0 50",
@@ -373,15 +373,19 @@ class Ramped(Simulated):
         # the flag asserts while the start is held, so the start moves up and the read is made again
         self.assertAlmostEqual(self.falling(divided_circuit(1.0053, 1.0553), 1.003), 1.0053, delta=1.5 * self.RATE)
 
+    def both(self, circuit):
+        """Falling threshold from 1.003 V, then rising from 45 mV above it."""
+        self.ng.circuit(circuit)
+        reader = self.reader()
+        try:
+            found_falling = reader.falling(1.003, self.RATE, 0.02, 0.004)
+            return found_falling, reader.rising(found_falling + 0.045, self.RATE, 0.02, 0.004)
+        finally:
+            reader.close()
+
     def test_both_thresholds_with_hysteresis(self):
         for falling, rising in ((1.0011, 1.0517), (0.9952, 1.0383)):
-            self.ng.circuit(divided_circuit(falling, rising))
-            reader = self.reader()
-            try:
-                found_falling = reader.falling(1.003, self.RATE, 0.02, 0.004)
-                found_rising = reader.rising(found_falling + 0.045, self.RATE, 0.02, 0.004)
-            finally:
-                reader.close()
+            found_falling, found_rising = self.both(divided_circuit(falling, rising))
             self.assertAlmostEqual(found_falling, falling, delta=1.5 * self.RATE)
             self.assertAlmostEqual(found_rising, rising, delta=1.5 * self.RATE)
 
@@ -413,13 +417,7 @@ class Ramped(Simulated):
     def test_flag_that_turns_after_its_read(self):
         # falling at 2 x 0.50055 V; rising where 0.475 of the rail reaches 0.50055 V
         for delay in ("5n", "45n", "70n"):
-            self.ng.circuit(switched_circuit(delay))
-            reader = self.reader()
-            try:
-                found_falling = reader.falling(1.003, self.RATE, 0.02, 0.004)
-                found_rising = reader.rising(found_falling + 0.045, self.RATE, 0.02, 0.004)
-            finally:
-                reader.close()
+            found_falling, found_rising = self.both(switched_circuit(delay))
             self.assertAlmostEqual(found_falling, 1.0011, delta=2 * self.RATE)
             self.assertAlmostEqual(found_rising, 0.50055 / 0.475, delta=2 * self.RATE)
 

@@ -22,21 +22,21 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 0a819ea under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run on commit 1341291 before it, whose code builds the same circuits, gave every figure and fault result identically, and the datasheet's plots and population come from that run and commit. The run first built and ran the README's `make`, then `make test`. `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 0351d81 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run first built and ran the README's `make`, then `make test`, in 2024 s of wall time on 8 cores, 11.8 units of the 172 s of CPU that the monitor bench took at tt on that host (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
 | flag_delay | extracted | ≤ 400 ns | 243 ns | 267 ns | 219 ns |
 | powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 48.8, 5795 ns | 47.0, 4892 ns | 20.5, 6569 ns |
-| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −1.4 to +5.6 mV | −1.9 to +5.3 mV | −3.0 to +3.8 mV |
+| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −1.4 to +5.6 mV | −1.9 to +5.4 mV | −3.0 to +3.5 mV |
 | offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
 | offset_sigma_extracted: 30 samples, `signoff/core.toml`, pending | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
 | noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
 | rail_current: worse of trim_run low and searching | extracted | ≤ 10 µA | 8.27 µA | – | – |
-| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.48 µA (9.72 µA with trim_run low) | – | – |
-| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.11 to +0.29 mV | 0.00 to +0.37 mV | −0.22 to +0.24 mV |
+| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.47 µA (9.73 µA with trim_run low) | – | – |
+| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.11 to +0.27 mV | −0.05 to +0.18 mV | −0.43 to 0.00 mV |
 | trim code of the nominal part, model and transistors | model, extracted | – | 16, 16 | 16, 16 | 16, 16 |
 | logic_bench: mismatches against the model, 356 parts, 427 searches | RTL | 0 | 0 | – | – |
 | logic_reset: outputs unknown after reset | RTL | 0 | 0 | – | – |
@@ -44,14 +44,14 @@ Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `
 | flow_slack: worst setup or hold slack, slow and fast Liberty, 5 % derate | routed | ≥ 0 ns | 0.257 ns | – | – |
 | trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.07 mV | 5.92 mV |
 | latch_hold: flag movement in non-deciding cycles | extracted mirror | ≤ 50 mV | 0.00 mV | 0.05 mV | 0.12 mV |
-| hysteresis: rising less falling threshold, 8 samples at 27 °C and 1.8 V | extracted | 35 to 65 mV | 48.3 to 50.3 mV | 48.3 to 49.9 mV | 48.9 to 49.9 mV |
-| hysteresis_points: the same for the nominal part at the five points | extracted | 35 to 65 mV | 48.7 to 49.4 mV | 48.7 to 49.8 mV | 48.7 to 49.8 mV |
-| hysteresis_agreement: model's rising threshold less the transistors', five points | model, extracted | ±3 mV | +0.04 to +0.52 mV | −0.44 to +0.60 mV | −0.26 to +0.52 mV |
+| hysteresis: rising less falling threshold, 8 samples at 27 °C and 1.8 V | extracted | 35 to 65 mV | 48.5 to 50.0 mV | 48.3 to 49.8 mV | 48.6 to 50.6 mV |
+| hysteresis_points: the same for the nominal part at the five points | extracted | 35 to 65 mV | 48.5 to 49.5 mV | 48.4 to 49.7 mV | 48.6 to 50.1 mV |
+| hysteresis_agreement: model's rising threshold less the transistors', five points | model, extracted | ±3 mV | 0.00 to +0.37 mV | −0.45 to +0.35 mV | −0.42 to +0.32 mV |
 | chatter_near_trip: flag events 1 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 | chatter_far: flag events 3 and 10 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 | mode: wrong flag events on each change of mode | extracted | 0 | 0 | 0 | 0 |
 
-The rows from trim_step down are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, as its manual says for a row whose bench holds an undrawn cell: the offset bench loads the comparator with the out_latch, which is not drawn yet. The row stands in `signoff/pending` with the figures above and closes when the out_latch is drawn. The release of the function row is 8 to 10 mV above the nominal rising threshold, because the 20 mV/µs ramp adds its lag in each direction. The chatter bench runs at reltol 3e-4 (see the failure notes).
+The rows from trim_step down are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, as its manual says for a row whose bench holds an undrawn cell: the offset bench loads the comparator with the out_latch, which is not drawn yet. The row stands in `signoff/pending` with the figures above and closes when the out_latch is drawn. The release of the function row is 8 to 10 mV above the nominal rising threshold, because the 20 mV/µs ramp adds its lag in each direction. The chatter bench runs at reltol 1e-4 (see the failure notes).
 
 Every planted fault is caught in the same run:
 
@@ -88,7 +88,7 @@ The trim logic is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW
 
 Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`).
 
-The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 20 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 3.15 µs, five cycles into a search that starts at the clock edge at 2.65 µs. The worse of each pair is judged. The bench runs at reltol 3e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
+The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 10 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 2.15 µs, five cycles into a search that starts at the clock edge at 1.65 µs. The idle current repeats every cycle, so 10 cycles give the same average as 20 did: 9.727 µA of core current at tt in the CI run named under Results, against 9.722 µA over 20 cycles in the CI run on a clean clone of c62ef4e. The worse of each pair is judged. The bench runs at reltol 3e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
 
 The figures below are from the CI run named under Results.
 
@@ -99,9 +99,9 @@ The figures below are from the CI run named under Results.
 | setup slack, slow and fast | – | 45.192 ns, 48.563 ns |
 | hold slack, slow and fast | – | 0.545 ns, 0.257 ns |
 | rail_current (worse of idle and search) | ≤ 10 µA | 8.27 µA (idle) |
-| core_current (worse of idle and search) | ≤ 30 µA | 15.48 µA (search) |
-| core current, trim_run low | – | 9.72 µA |
-| core current, search | – | 15.48 µA |
+| core_current (worse of idle and search) | ≤ 30 µA | 15.47 µA (search) |
+| core current, trim_run low | – | 9.73 µA |
+| core current, search | – | 15.47 µA |
 
 ## Use
 
@@ -112,7 +112,7 @@ The figures below are from the CI run named under Results.
 
 | Target | Runs |
 |---|---|
-| `make design` | the design benches (mux, residue, release, chatter, settling and the block benches) at tt, ss_cold and ff_hot into `build/design/` |
+| `make design` | the design benches (mux, residue, rail_step, release, chatter, settling and the block benches) at tt, ss_cold and ff_hot into `build/design/` |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` into `build/crossings/` |
 | `make residue-mismatch` | the 32-code residue bench with 8 mismatch samples at tt and ss_cold |
 | `make offset-corners` | the offset bench on the schematic core, 30 samples at the three corners |
@@ -130,7 +130,7 @@ The figures below are from the CI run named under Results.
 
 The trim, chatter and model benches read the rail threshold of the running part in one transient for each supply and temperature point, so the part keeps running between reads. At every decision the reader samples the comparator's input difference (tap less ref, half a nanosecond before evaluation starts), the divider's ratio (tap over rail) and the flag, 4 ns after the clock falls, where the out_latch holds the decision through precharge.
 
-A falling read starts from a released flag. The rail is held at a start level above the threshold until the input difference has settled, and then lowered by 0.1 mV a decision until a decision asserts the flag. The trip lies between the input differences of that decision and the one before, and is taken at their middle. A decision that resolves late can turn the flag after its own read, and the hysteresis switch then moves the tap before the next evaluation, so where the flag has already turned when the next inputs are sampled, the turn is given to the decision before. It is carried back to the rail through the settled difference at the start and the divider's ratio there, so the tap's lag behind the moving rail does not enter the figure. A rising read starts from the asserted flag, rises by 0.5 mV a decision and stops at the first release. The resolution of both reads is their step, ±0.05 and ±0.25 mV at the rail, as for the bisection that they replaced.
+A falling read starts from a released flag. The rail is held at a start level above the threshold until the input difference has settled, and then lowered by 0.1 mV a decision until a decision asserts the flag. The trip lies between the input differences of that decision and the one before, and is taken at their middle. A decision at the trip can resolve late, and either turn the flag after its own read, so that the hysteresis switch moves the tap before the next evaluation, or kick the inputs so far that the next decision turns. Where the inputs jump by more than three steps of the ramp, or the flag has already turned when the next inputs are sampled, the turn is given to the decision before. It is carried back to the rail through the settled difference at the start and the divider's ratio there, so the tap's lag behind the moving rail does not enter the figure. A rising read starts from the asserted flag, rises by 0.5 mV a decision and stops at the first release. The resolution of both reads is their step, ±0.05 and ±0.25 mV at the rail, as for the bisection that they replaced.
 
 The hold at the start ends when the change of the input difference from one decision to the next, taken as a single-pole response that shrinks by at most 0.6 a cycle, leaves less than 0.02 mV at the rail. A rail step settles by 0.51, 0.58 and 0.43 a cycle at tt, ss_cold and ff_hot (`rail_step` design bench), and a sum of steps through that one pole settles as one exponential, so the hold counts from the step actually applied, the switching of the hysteresis switch included. It never ends later than a step of the applied size needs at 0.6 a cycle, nor before decision 16 after the operating point, where the difference had settled to 0.003 mV at the rail (scratch run at tt and at 1.98 V, 125 C). The operating point often comes up with the flag held, so every transient starts with the rail 80 mV above the start, for a falling read, until a decision releases the flag. A start that turns the flag while it is held lies on the wrong side of the threshold, and the read moves it twice its margin further and starts again.
 
@@ -175,31 +175,38 @@ In 27 of the searches on parts near an edge the result is not the model's `likel
 
 ## Run time
 
-The whole macro costs about 0.25 s of CPU for each 100 ns clock cycle with a 10 ns largest step and KLU (monitor, 320 cycles in 81 s). CPU of each bench at tt on the extracted core, measured on this machine with `signoff sim` under `/usr/bin/time`, two benches at a time with at most two other simulations beside them, at commit 1341291:
+Hosts of one kind differ by three times or more in speed, and a CI run that has not finished in 120 minutes does not land, so every cost is counted in units of the CPU time of the monitor bench at tt on the same host. `make` runs that bench under `/usr/bin/time` and writes its CPU seconds to `build/monitor_cpu.txt`, and `.ci/run` prints them as the unit, with its own wall time in units.
 
-| Bench | Runs at tt | CPU |
-|---|---|---|
-| monitor | 1 | 1.3 min |
-| falling | 1 | 1.4 min |
-| powerup | 1 | 0.8 min |
-| current (with the logic) | 1 | 5.7 min |
-| noise | 1 | 0.1 min |
-| chatter (reltol 3e-4) | 1 | 2.8 min |
-| mode | 1 | 0.7 min |
-| offset | 30 samples | 4.2 min |
-| trim | 1 sample (2 in a row) | 3.7 min (7.4 min) |
-| model | 1 | 7.4 min |
-| rtl | 1 | 0.2 min |
-| flow (command, no corners) | 1 | 1.4 min |
-| offset_plain, noise_decision, noise_decision_plain (make comparison) | 1 a corner | 3.2 min each, before hysteresis |
+| CI run of `.ci/run` on a clean clone | Unit | Wall time | Units |
+|---|---|---|---|
+| 0a819ea, kept before this change | 81 s | 30.9 min | 22.9 |
+| 436e7e1, on a slow host, failed on the model's time-outs | 265 s | 103.6 min | 23.5 |
+| 0351d81, kept in `doc/ci_output.txt` | 172 s | 33.7 min | 11.8 |
 
-The trim bench dominates: in the CI run its 24 samples took 109 of the 184 minutes that the runs of `signoff/tarmon.toml` took in all (the wall time of each run, summed), and the model bench 24. A trim sample now runs 616 cycles, 126 of them the search. The lift before a falling read that follows an asserted one, and the rising read at the trim point, added about 200 cycles. A read that stops at the first decision that turns the flag, and KLU in place of SPARSE, won them back.
+On a host as slow as the one that failed, the run of 0351d81 would take about 52 minutes. Every bench's `minutes` is at least four times its longest run in that CI run scaled to such a host (265 s against 172 s a unit). The longest are the current bench (9.5 minutes), the model (6.7), the chatter (6.4), the monitor (5.4) and the falling bench (5.1), each with eight or more simulations beside it.
 
-The CI run kept in `doc/ci_output.txt` (commit 0a819ea, on a clean clone under `mktemp -d`) took 30.9 minutes of wall time on 8 cores, of which `make` took about 2.5 minutes, the build and tests before signoff about 3, and the signoff runs the rest, with the two configurations side by side. Signoff starts the benches in the order of the specification's rows, so the trim samples hold the cores until about 18 minutes into its spec check, and the three model runs, which start then, set its end at 26 minutes. The run at commit 1341291 took 32.0 minutes. The one at commit 22f1c63, with SPARSE and a read that waited out every settling time, took 36.0 minutes and failed one trim sample (see the failure notes). Before hysteresis, commit 4d70efe took 25.7 minutes.
+CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The other two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81 (after), against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it:
+
+| Bench | Runs in CI | 1341291, host of 0a819ea | 436e7e1 | 0351d81 |
+|---|---|---|---|---|
+| monitor | 3 | 0.96 | | 1.00 (139 s) |
+| falling | 3 | 1.04 | | 0.99 |
+| powerup | 3 | 0.59 | | 0.54 |
+| mode | 3 | 0.52 | | 0.56 |
+| current, with the logic in kit cells (idle 20 cycles, then 10) | 1 | 4.22 | | 4.25 |
+| noise | 3 | 0.07 | | 0.03 |
+| chatter (reltol 3e-4, then 1e-4) | 3 | 2.07 | 1.99 | 2.35 |
+| offset, 30 samples | 1 (and 3 in `signoff/core.toml`) | 3.11 | | 1.88 |
+| trim, one sample | 24 | 2.74 | 2.80 | 1.58 |
+| model | 3 | 5.48 | 5.79 | 2.68 |
+| rtl | 1 | 0.15 | | 0.09 |
+| flow (no corners) | 1 | 1.04 | | 0.78 |
+
+A trim sample now runs the 126 cycles of its search, which cost about 2.7 times a read's cycle because XSPICE holds the search at trtol 1, and then about 200 cycles of reads, against about 490 before (design review, CI2). The model bench reads both thresholds at the five points with the same reads and takes its kick residue at 2 ns steps. The chatter bench costs more than before, since its trip read is short but its holds now run at reltol 1e-4 (see the failure notes). The faults check reruns the trim step, latch hold, mode and logic rows after the spec check (117 s in the CI run).
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs both); Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module, and the datasheet plots need matplotlib. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 45 with libngspice and its `d_cosim` code model for Icarus, xschem, Magic, Icarus Verilog, GNU make, GNU time (`/usr/bin/time`, for the unit below), and Python 3 with NumPy and cocotb 2.1 (`.ci/run` installs these three); Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow; and the SKY130 kit (sky130A) under `$PDK_ROOT`. The layout plot needs KLayout's Python module, and the datasheet plots need matplotlib. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -211,7 +218,7 @@ The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 
 | `rtl/` | `tarmon_trim.sv`, the trim search |
 | `flow/` | the OpenROAD-flow-scripts configuration of the trim logic (`config.mk`, `tarmon_trim.sdc`, `post_cts.tcl`) and `run.py`, which runs it and reads its reports |
 | `benches/` | ngspice decks of the rows and the design benches; `crossings.toml`, the crossing corners for `make crossings` |
-| `tarmon/` | Python: the model and its bench, the population, offset and threshold bisection, the trim bench, the logic's benches, the decision-noise estimate, waveform measurements, the gate-level netlist converter |
+| `tarmon/` | Python: the model and its bench, the population, the offset bisection and the carried threshold reads, the trim bench, the logic's benches, the decision-noise estimate, waveform measurements, the gate-level netlist converter |
 | `tests/` | unit tests, the RTL test, `faults/` (planted faults), `cases/` and `fixtures/` |
 | `signoff/` | the macro's and the drawn core's configurations, the lock's copy and `pending` |
 | `doc/` | the datasheet, design review, failure notes, the kept CI output, and the plots with their scripts |
