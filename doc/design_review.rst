@@ -733,7 +733,10 @@ cell, which is not drawn yet.
        minutes. A trim sample takes 1.58 units and a model run 2.68, against 2.80 and
        5.79 before on that host (README, Run time). Every row keeps its samples,
        corners and points, and ``signoff/tarmon.toml`` ends in SIGNOFF PASS with 4 of 4
-       faults caught.
+       faults caught. The run on 5b788be, with the same benches and equal figures, took
+       39.6 minutes and 17.0 units of a monitor bench of 140 s read at its start, over
+       the plan's 14 units; the host's speed moved by up to 1.6 times during this work,
+       and the row stays in ``signoff/pending``.
    * - CI2
      - moderate
      - The carried reader's ``delete all`` kept every node (1.07 GB a trim process), and

@@ -281,8 +281,9 @@ Carried reads kept every node
    removes saved nodes as well as stops, so every node of the macro was kept and a trim
    process held 1.07 GB. The reader now saves the vectors that it reads before the
    transient starts and deletes only its own stop, by the number that ``status`` lists.
-   The search, which runs before any read, still keeps every node (previous note), and
-   a trim process peaks at 0.71 GB (``/usr/bin/time``, eight samples at tt).
+   With the search also saving only its outputs, a trim process peaked at 0.71 GB
+   (``/usr/bin/time``, eight samples at tt). The search now keeps every node again
+   (previous note), and the memory of that version was not measured.
 
 Ramp read given a turn one decision late
    In the CI run on a clean clone of c62ef4e, the nominal part's rising threshold at

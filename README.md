@@ -22,7 +22,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 0351d81 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. The run first built and ran the README's `make`, then `make test`, in 2024 s of wall time on 8 cores, 11.8 units of the 172 s of CPU that the monitor bench took at tt on that host (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 5b788be under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`, and every value equalled that of the run on 0351d81 before it. The run first built and ran the README's `make`, then `make test`, in 2378 s of wall time on 8 cores, 17.0 units of the 140 s of CPU that the monitor bench took at tt at its start, where the run on 0351d81 took 2024 s and 11.8 units of 172 s (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -181,9 +181,10 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 |---|---|---|---|
 | 0a819ea, kept before this change | 81 s | 30.9 min | 22.9 |
 | 436e7e1, on a slow host, failed on the model's time-outs | 265 s | 103.6 min | 23.5 |
-| 0351d81, kept in `doc/ci_output.txt` | 172 s | 33.7 min | 11.8 |
+| 0351d81 | 172 s | 33.7 min | 11.8 |
+| 5b788be, the same benches, kept in `doc/ci_output.txt` | 140 s | 39.6 min | 17.0 |
 
-On a host as slow as the one that failed, the run of 0351d81 would take about 52 minutes. Every bench's `minutes` is at least four times its longest run in that CI run scaled to such a host (265 s against 172 s a unit). The longest are the current bench (9.5 minutes), the model (6.7), the chatter (6.4), the monitor (5.4) and the falling bench (5.1), each with eight or more simulations beside it.
+The last two runs differ only in time-outs, tests and documents, and gave equal figures. The host's speed moved during this work: the monitor bench took between 104 and 172 s of CPU on it, and the run of 5b788be was 17 % longer in wall time while its unit, read once at its start, was 19 % shorter. A single run's figure in units therefore carries that spread, and 17.0 units is over the 14 that the plan allows (`signoff/pending`). On a host as slow as the one that failed, these runs would take about 52 and 75 minutes. Every bench's `minutes` is at least four times its longest run in that CI run scaled to such a host (265 s against 172 s a unit). The longest are the current bench (9.5 minutes), the model (6.7), the chatter (6.4), the monitor (5.4) and the falling bench (5.1), each with eight or more simulations beside it.
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The other two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81 (after), against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it:
 
