@@ -184,7 +184,7 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | 0351d81 | 172 s | 33.7 min | 11.8 |
 | 5b788be, the same benches, kept in `doc/ci_output.txt` | 140 s | 39.6 min | 17.0 |
 
-The last two runs differ only in time-outs, tests and documents, and gave equal figures. The host's speed moved during this work: the monitor bench took between 104 and 172 s of CPU on it, and the run of 5b788be was 17 % longer in wall time while its unit, read once at its start, was 19 % shorter. A single run's figure in units therefore carries that spread, and 17.0 units is over the 14 that the plan allows (`signoff/pending`). On a host as slow as the one that failed, these runs would take about 52 and 75 minutes. Every bench's `minutes` is at least four times its longest run in that CI run scaled to such a host (265 s against 172 s a unit). The longest are the current bench (9.5 minutes), the model (6.7), the chatter (6.4), the monitor (5.4) and the falling bench (5.1), each with eight or more simulations beside it.
+The last two runs differ only in time-outs, tests and documents, and gave equal figures. The host's speed moved during this work: the monitor bench took between 104 and 172 s of CPU on it, and the run of 5b788be was 17 % longer in wall time while its unit, read once at its start, was 19 % shorter. A single run's figure in units therefore carries that spread, and 17.0 units is over the 14 that the plan allows (`signoff/pending`). On a host as slow as the one that failed, these runs would take about 52 and 75 minutes. Every bench's `minutes` is at least four times its longest run in either CI run scaled to such a host by that run's own unit (265 s against 172 or 140 s). The longest in the run of 5b788be are the current bench (10.3 minutes), the model (9.3), the trim (7.7), the chatter (7.6), the falling bench (5.5) and the monitor (5.4), each with eight or more simulations beside it.
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The other two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81 (after), against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it:
 
