@@ -21,7 +21,10 @@ DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release 
 
 .PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison datasheet-plots clean
 
-all: netlists monitor
+# the monitor bench gives the unit in which CI counts its time; the logic's flow, on one
+# thread, runs beside it
+all: netlists layout
+	$(MAKE) -j 2 -O monitor logic
 
 netlists: $(NETLISTS) $(SCHEMATIC_COPIES)
 
@@ -83,13 +86,12 @@ generated:
 monitor: netlists layout
 	/usr/bin/time -f '%U %S' -o build/monitor_cpu.txt signoff sim signoff/tarmon.toml monitor --corner tt
 
-# the flow for the logic runs beside the schematics and the layout, and the two
-# configurations beside each other, to keep CI inside its half hour
+# the flow for the logic runs beside the layout; the tests then run beside the two
+# configurations, which run beside each other, so that no core waits on a short step
 test:
 	$(MAKE) netlists generated
 	$(MAKE) -j 2 layout logic
-	$(MAKE) unit rtl-test gate-test
-	$(MAKE) signoff
+	$(MAKE) -j 4 -O unit rtl-test gate-test signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v

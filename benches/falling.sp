@@ -2,12 +2,14 @@ TARMON falling: flag delay after a 1 V/us fall, from the part's own static trip
 .include spice/tarmon_core.spice
 .include spice/tarmon.spice
 
-* mode 0 is the slow ramp for the static trip, mode 1 a fast fall at a clock phase
+* mode 0 is the slow ramp for the static trip, 1 mV a cycle over 50 mV either side of 3.000 V,
+* where the nominal part's trip at code 16 lies within 5 mV at every corner; mode 1 a fast fall
+* at a clock phase
 .param mode=0 phase=0
 .param fall_start={1u*(1-mode) + (600n + 25n*phase)*mode}
-.param rail_start={3.10*(1-mode) + vrail*mode}
-.param rail_end={2.90*(1-mode) + 2.70*mode}
-.param fall_end={21u*(1-mode) + (fall_start + (rail_start-rail_end)*1u)*mode}
+.param rail_start={3.05*(1-mode) + vrail*mode}
+.param rail_end={2.95*(1-mode) + 2.70*mode}
+.param fall_end={11u*(1-mode) + (fall_start + (rail_start-rail_end)*1u)*mode}
 
 * rail, core and clock
 vrail rail_source 0 pwl(0 {rail_start} {fall_start} {rail_start} {fall_end} {rail_end})
@@ -45,7 +47,7 @@ cflag flag 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 21u
+tran 10n 11u
 wrdata falling_slow.txt v(rail) v(flag) v(core)
 destroy all
 alterparam mode=1
