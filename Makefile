@@ -117,12 +117,17 @@ gate-test: build/logic/tarmon_trim.v
 	vvp -n build/rtl/tarmon_trim_gate_tb.vvp | tee build/rtl/tarmon_trim_gate_tb.log
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_gate_tb.log
 
+# the macro's configuration holds the longest chain of benches, so the others run at a lower
+# priority and take the cores that it leaves idle
+MAIN_CONFIG = tarmon
+
 signoff: netlists layout logic generated
 	@mkdir -p build/runs
 	@rm -f build/runs/*.status
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
+		priority=10; [ "$$name" = "$(MAIN_CONFIG)" ] && priority=0; \
+		( nice -n $$priority signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

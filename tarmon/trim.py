@@ -11,10 +11,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tarmon import design
+from tarmon.model import BITS, DECISIONS_PER_BIT, search
 from tarmon.ngspice import Ngspice, SimulationError
 from tarmon.offset import SETUP, CarriedReader, header_lines
-from tarmon.waveform import MeasurementError, logic_level
+from tarmon.waveform import MeasurementError, at, crossings, first_crossing, logic_level
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/verilog"
@@ -23,6 +26,12 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 POINTS = [(1.8, 27), (1.62, -40), (1.62, 125), (1.98, -40), (1.98, 125)]
 SEARCH_STOP = 12.6e-6
+# ngspice lowers trtol to 1 for a circuit with XSPICE devices; the search runs at the 7 of every
+# other transient, and its flag waveform is checked against the code that the logic returns
+SEARCH_TRTOL = 7
+# the logic's flag input follows the flag from this time on and is low before it, so that its
+# first level reaches the logic as an event and not as a value at the operating point
+FLAG_GATE_S = 20e-9
 RESOLUTION = 0.1e-3
 NEAR = 3e-3
 FAR = 0.15
@@ -123,7 +132,8 @@ def search_lines(vvp, code_in):
     for bit in range(5):
         level = TRIM_VDD if (code_in >> bit) & 1 else 0
         lines += [f"vcode_in{bit} code_in_source{bit} 0 dc {level}", f"rcode_in{bit} code_in_source{bit} code_in{bit} 1k"]
-    inputs = "clk rst_n trim_run flag code_in4 code_in3 code_in2 code_in1 code_in0"
+    lines += [f"bflag_seen flag_seen 0 v = time > {FLAG_GATE_S:.3g} ? v(flag) : 0"]
+    inputs = "clk rst_n trim_run flag_seen code_in4 code_in3 code_in2 code_in1 code_in0"
     digital_in = " ".join(f"d_{name}" for name in inputs.split())
     outputs = [f"d_code{b}" for b in range(4, -1, -1)] + [f"d_trim_code{b}" for b in range(4, -1, -1)] + ["d_trim_done"]
     lines += [
@@ -138,6 +148,48 @@ def search_lines(vvp, code_in):
         lines += [f"rcode{bit} code{bit}_cell code{bit} 1k", f"rtrim_code{bit} trim_code{bit}_cell 0 1meg"]
     lines += ["rtrim_done trim_done_cell 0 1meg"]
     return lines
+
+
+def search_from_waveform(time, clk, flag, supply, codes, done, period=design.CLOCK_PERIOD_S):
+    """The code that the logic's own search gives for the flag in the search's waveform.
+
+    trim_done rises just after the clock edge of the last decision, the 120th edge after the one
+    that starts the search. The flag read just before an edge is the decision of the edge
+    before it, and the code pins must carry each decision's trial code a quarter period after
+    its edge. A waveform that does not bear this out fails.
+    """
+    if len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise SimulationError("the search's time axis is garbled")
+    for name, wave in [("clk", clk), ("flag", flag), ("supply", supply), ("trim_done", done)] + \
+            [(f"code{b}", codes[b]) for b in range(BITS)]:
+        if len(wave) != len(time) or not np.all(np.isfinite(wave)):
+            raise SimulationError(f"the search's {name} waveform is garbled")
+    half = 0.5 * np.asarray(supply)
+    edges = crossings(time, clk - half, 0.0, "rise")
+    finish = first_crossing(time, done - half, 0.0, "rise")
+    if finish is None:
+        raise SimulationError("trim_done never rises in the search's waveform")
+    last = [k for k, edge in enumerate(edges) if edge <= finish]
+    decisions = BITS * DECISIONS_PER_BIT
+    if not last or last[-1] < decisions:
+        raise SimulationError(f"the search's waveform holds {len(last)} clock edges up to trim_done, "
+                              f"not the {decisions + 1} of a search")
+    start = last[-1] - decisions
+    if finish - edges[start + decisions] > 0.5 * period:
+        raise SimulationError(f"trim_done rose {1e9 * (finish - edges[start + decisions]):.1f} ns after "
+                              "the last decision's edge")
+
+    def level(wave, instant):
+        return logic_level(at(time, wave, instant), at(time, supply, instant))
+
+    def decide(trial, index):
+        edge = edges[start + index]
+        seen = sum(1 << b for b in range(BITS) if level(codes[b], edge + 0.25 * period))
+        if seen != trial:
+            raise SimulationError(f"decision {index} of the search was made at code {seen}, not {trial}")
+        return level(flag, edges[start + index + 1] - 1e-9)
+
+    return search(decide)
 
 
 def fixed_code_lines(code, vdd, trim_run=False):
@@ -181,14 +233,19 @@ def run(folder, log, rising_points=POINTS[:1]):
     vvp = cosim_path(compile_logic(folder))
     ng.circuit(common + analog_lines(TRIM_VDD, design.TRIM_RAIL_V) + search_lines(vvp, design.MIDDLE_CODE) + witness_lines())
     ng.command(f"option temp={TRIM_TEMP}")
-    # XSPICE runs the search at trtol 1, at twice the time points of trtol 7; with trtol 7, or
-    # with only the read vectors saved, its codes came out differently from run to run
+    ng.command(f"set xtrtol={SEARCH_TRTOL}")
     ng.command(f"tran 10n {SEARCH_STOP:.6g}")
+    ng.command("unset xtrtol")
     witness_search = ng.vector(WITNESS)[0]
     done = logic_level(ng.vector("v(trim_done_cell)")[-1], TRIM_VDD)
     if not done:
         raise MeasurementError("the trim search never finished")
     code = read_code(ng, [f"v(trim_code{b}_cell)" for b in range(5)], TRIM_VDD)
+    replayed = search_from_waveform(ng.vector("time"), ng.vector("v(clk)"), ng.vector("v(flag)"),
+                                    ng.vector("v(core)"), [ng.vector(f"v(code{b})") for b in range(BITS)],
+                                    ng.vector("v(trim_done_cell)"))
+    if replayed != code:
+        raise SimulationError(f"the logic returned code {code}, and the flag in the search's waveform gives {replayed}")
     ng.command("destroy all")
     print(f"code = {code}")
 
