@@ -22,8 +22,8 @@ DESIGN_BENCHES = divider_op mux comparator_step mirror_sweep latch_step release 
 .PHONY: all netlists logic layout plot generated monitor flow test unit rtl-test rtl gate-test signoff design crossings residue-mismatch offset-corners model-bare population trim-population comparison datasheet-plots clean
 
 # the monitor bench gives the unit in which CI counts its time; the logic's flow, on one
-# thread, runs beside it
-all: netlists layout
+# thread, runs beside it and beside the netlists and layout that the bench needs
+all:
 	$(MAKE) -j 2 -O monitor logic
 
 netlists: $(NETLISTS) $(SCHEMATIC_COPIES)
@@ -117,8 +117,8 @@ gate-test: build/logic/tarmon_trim.v
 	vvp -n build/rtl/tarmon_trim_gate_tb.vvp | tee build/rtl/tarmon_trim_gate_tb.log
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_gate_tb.log
 
-# the macro's configuration holds the longest chain of benches, so the others run at a lower
-# priority and take the cores that it leaves idle
+# the macro's configuration holds the longest chain of benches, so the others run at the
+# lowest priority and take the cores that it leaves idle
 MAIN_CONFIG = tarmon
 
 signoff: netlists layout logic generated
@@ -126,7 +126,7 @@ signoff: netlists layout logic generated
 	@rm -f build/runs/*.status
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		priority=10; [ "$$name" = "$(MAIN_CONFIG)" ] && priority=0; \
+		priority=19; [ "$$name" = "$(MAIN_CONFIG)" ] && priority=0; \
 		( nice -n $$priority signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

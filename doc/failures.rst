@@ -270,11 +270,51 @@ Search at trtol 7 depends on the environment
    places gave 14 and 18. A scratch copy of the trim run, at trtol 1 but saving only the
    search's outputs, gave code 4 for the nominal part at ss_cold in two of three runs,
    while a plain script of the same search gave 16 in every one of its runs, with or
-   without the saves, and dumping the waveforms made the failing case pass. The outcome
-   therefore rests on something that moves with the process's memory: under valgrind,
-   the first cycles of the search read uninitialised values in ``digital.cm``, the code
-   models of the bridges. The search runs at trtol 1 and saves every node again, as in the
-   runs that CI had passed before, and the cause in ngspice was not traced further.
+   without the saves, and dumping the waveforms made the failing case pass. Under
+   valgrind, the first cycles of the search read uninitialised values in ``digital.cm``,
+   the code models of the bridges. The search then went back to trtol 1 with every node
+   saved, and the cause in ngspice was not traced further.
+
+Search codes lost with the flag held from the operating point
+   The wrong codes of the run above follow one pattern. Against the codes that the same
+   samples trim to in every other run (14, 18, 17, 16, 14, 15, 18 and 15), every part
+   that keeps bit 4 lost it, and bit 3 too, whose trial code 8 asserts the flag of every
+   part (16, 17 and 18 became 4 or 5), while the parts under 16 kept bits 3 and 2 and
+   lost bit 1 (14 and 15 became 13). At ss_cold the operating point comes up with the
+   flag asserted, and for a part that keeps bit 4 the flag does not move until the trial
+   of bit 3: in a scratch run of the nominal part's search it first fell at 2.75 us.
+   Through the whole first bit the logic's view of the flag therefore rests on the level
+   that the input bridge handed over at the operating point, where the uninitialised
+   reads lie, and a logic that saw the flag low there drops bit 4 as those parts did, and
+   bit 3 as well, since the flag stays asserted through both trials without an event. The
+   loss of bit 1 in the parts under 16 is not explained by this. The failure did not come
+   back in this work: the same clone and command gave 14 and 18 at trtol 7, and the
+   nominal part gave 16 in four scratch runs at trtol 7 (one with the reset and trim_run
+   edges moved off the clock's rising edges, with which they coincide in the bench) and
+   four at trtol 1, with and without the saves. The bench now feeds the logic's flag
+   input through a source that is low for the first 20 ns and follows the flag after, so
+   that the logic learns the flag's first level from an event, and after the search it
+   replays the logic's algorithm (``tarmon.model.search``) on the flag sampled just
+   before each of the 120 clock edges of the search, checks that the code pins carry each
+   decision's trial code, and fails the run as a simulation failure if the logic's code
+   differs. Unit cases in ``tests/test_trim.py`` give known parts across the codes, parts
+   that hold and release the flag through the first bit, logics that lost bit 4 or bit 1
+   against their waveform, and garbled waveforms. With that check the search runs at
+   trtol 7 again, in 52 s of CPU against 105 s at trtol 1 for the same sample at tt
+   (scratch runs, two at once). Over 8 samples at three corners and the three nominal
+   parts (``signoff sim`` of the trim and model benches at 1add58a's search against the CI
+   run of 9ce5ead), every code and figure equalled that of trtol 1 but tt sample 8's
+   (next note).
+
+A sample on the knife edge of the search
+   tt sample 8 trims to 16 at trtol 7 and to 15 at trtol 1. Its 24 decisions at code 16
+   read 111111110101011010101011 at trtol 7 and 111111110101010101010101 at trtol 1
+   (scratch runs of the bench's search, flag read just before each edge): after the eight
+   settling decisions the flag alternates from one decision to the next, and the 16
+   counted votes reach 9 in one run and 8 in the other. The part sits where the search's
+   own votes tie, so the integration's error decides the bit, as the comparator's noise
+   would in silicon. Its trimmed error at the five points moves from +2.4 to +5.6 mV to
+   -3.6 to -0.4 mV, one step, and stays within the limit either way.
 
 Carried reads kept every node
    The carried reader ran ``delete all`` before each pause, and ngspice's ``delete``
@@ -283,7 +323,7 @@ Carried reads kept every node
    transient starts and deletes only its own stop, by the number that ``status`` lists.
    With the search also saving only its outputs, a trim process peaked at 0.71 GB
    (``/usr/bin/time``, eight samples at tt). The search now keeps every node again
-   (previous note), and the memory of that version was not measured.
+   (the search notes above), and the memory of that version was not measured.
 
 Ramp read given a turn one decision late
    In the CI run on a clean clone of c62ef4e, the nominal part's rising threshold at

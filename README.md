@@ -173,6 +173,8 @@ The reset test `tests/rtl/tarmon_trim_reset_tb.sv` starts with every input unkno
 
 In 27 of the searches on parts near an edge the result is not the model's `likely_code`, so the bench sees the votes' noise reach the result. The planted fault `tests/faults/tie_keeps_bit.patch` keeps a bit on a tie of 8 votes; the bench counts 55 failures with it, 21 of them wrong trim codes, and `signoff run signoff/tarmon.toml --only faults` reports it caught by logic_bench.
 
+The trim and model benches run the same RTL, compiled by Icarus, in ngspice's `d_cosim` beside the transistor macro (`tarmon/trim.py`). The search runs at trtol 7, the value of every other transient, where ngspice would lower it to 1 for a circuit with XSPICE devices, and takes half the CPU. The logic's flag input is low for the first 20 ns and follows the flag after, so that its first level reaches the logic as an event. After the search the bench replays the logic's algorithm (`tarmon.model.search`) on the flag read just before each of the 120 clock edges, up to the edge at which `trim_done` rises, checks that the code pins carry each decision's trial code a quarter period after its edge, and fails as a simulation failure if the replay's code differs from the logic's. This guards against a co-simulation whose logic does not act on the flag that the macro gives, as in one CI run in which every sample at ss_cold trimmed to a wrong code (see the failure notes); `tests/test_trim.py` holds its known answers and failing cases.
+
 ## Run time
 
 Hosts of one kind differ by three times or more in speed, and a CI run that has not finished in 120 minutes does not land, so every cost is counted in units of the CPU time of the monitor bench at tt on the same host. `make` runs that bench under `/usr/bin/time` and writes its CPU seconds to `build/monitor_cpu.txt`, and `.ci/run` prints them as the unit, with its own wall time in units.
