@@ -117,8 +117,9 @@ gate-test: build/logic/tarmon_trim.v
 	vvp -n build/rtl/tarmon_trim_gate_tb.vvp | tee build/rtl/tarmon_trim_gate_tb.log
 	@grep -q '^rtl failures = 0$$' build/rtl/tarmon_trim_gate_tb.log
 
-# the macro's configuration holds the longest chain of benches, so the others run at the
-# lowest priority and take the cores that it leaves idle
+# the macro's configuration holds the longest chain of benches, so the others run at a lower
+# priority and take most of their CPU from the cores that it leaves idle. At the lowest
+# priority the core's offset runs waited past their time-outs.
 MAIN_CONFIG = tarmon
 
 signoff: netlists layout logic generated
@@ -126,7 +127,7 @@ signoff: netlists layout logic generated
 	@rm -f build/runs/*.status
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		priority=19; [ "$$name" = "$(MAIN_CONFIG)" ] && priority=0; \
+		priority=10; [ "$$name" = "$(MAIN_CONFIG)" ] && priority=0; \
 		( nice -n $$priority signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
