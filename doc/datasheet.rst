@@ -165,7 +165,7 @@ block runs at the same corner. Limits are the specification's.
      - Source
    * - threshold error after trim, 8 mismatch samples, five supply and temperature points each
      - extracted
-     - -1.4 to +5.6 mV
+     - -3.6 to +3.9 mV
      - -1.9 to +5.4 mV
      - -3.0 to +3.5 mV
      - ±15 mV

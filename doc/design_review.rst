@@ -735,8 +735,17 @@ cell, which is not drawn yet.
        corners and points, and ``signoff/tarmon.toml`` ends in SIGNOFF PASS with 4 of 4
        faults caught. The run on 5b788be, with the same benches and equal figures, took
        39.6 minutes and 17.0 units of a monitor bench of 140 s read at its start, over
-       the plan's 14 units; the host's speed moved by up to 1.6 times during this work,
-       and the row stays in ``signoff/pending``.
+       the plan's 14 units; the host's speed moved by up to 1.6 times during this work.
+       Then the search went to trtol 7 with a check of its codes against its flag
+       waveform (CI2), the current bench to klu, the falling bench's slow ramp to 100 mV,
+       ``make`` ran the logic's flow beside the monitor bench, ``make test`` ran the tests
+       beside both configurations, and ``signoff/core.toml`` ran at nice 10. The run on
+       af85e07 passed in 1415 s, 14.4 units of a 98.2 s monitor bench, with its
+       processes taking 9302 s of CPU, 82 % of the 8 cores (kept in
+       ``doc/ci_output.txt``). That is within the 15 units of the CI budget and over the
+       plan's 14, which stays in ``signoff/pending``. The unit read by ``make`` moved
+       from 88.6 to 122.4 s between two runs 40 minutes apart on the same host (README,
+       Run time), so a single run's figure carries about a third of spread.
    * - CI2
      - moderate
      - The carried reader's ``delete all`` kept every node (1.07 GB a trim process), and
@@ -750,11 +759,15 @@ cell, which is not drawn yet.
        at every decision cost 0.47 s a cycle against 0.49 s without pauses (scratch, tt,
        four to six runs at once), and reading the vectors took microseconds. The search
        with ``d_cosim`` took 101 time points a cycle against 49, because XSPICE sets
-       trtol to 1, at 1.26 s a cycle; it stays so, since at trtol 7 its codes changed
-       from run to run (failure notes). The rest was the number of cycles: a falling
+       trtol to 1, at 1.26 s a cycle. The rest was the number of cycles: a falling
        bisection took about 90 a point. The ramp read takes 37 on average and 81 at
        most (the 120 falling reads of the CI run of 0351d81), so a trim sample runs 203
-       cycles on average after its 126-cycle search, against about 490.
+       cycles on average after its 126-cycle search, against about 490. At trtol 7 the
+       search's codes had once gone wrong in CI; with its first flag level handed to
+       the logic as an event and its code checked against a replay of its own flag
+       waveform, it now runs at trtol 7 in half the CPU (52 against 105 s for one
+       sample, scratch), and every code of 27 searches equalled that of trtol 1 but one
+       sample's, whose votes tie (failure notes).
    * - CI3
      - minor
      - The failure note on the out_latch's one-nanosecond flip said that a carried read
@@ -801,37 +814,58 @@ cell, which is not drawn yet.
      - Open: the top cell is not drawn.
 
 Figures before and after the change of the threshold reads, from the CI runs on clean
-clones of 0a819ea (bisection) and 0351d81 (ramp reads), extracted core:
+clones of 0a819ea (bisection) and 0351d81 (ramp reads), and after the search moved to
+trtol 7 (af85e07), extracted core:
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24
+   :widths: 28 24 24 24
 
    * - Row, tt / ss_cold / ff_hot
      - 0a819ea
      - 0351d81
+     - af85e07
    * - trimmed_error
      - -1.4..+5.6 / -1.9..+5.3 / -3.0..+3.8 mV
      - -1.4..+5.6 / -1.9..+5.4 / -3.0..+3.5 mV
+     - -3.6..+3.9 / -1.9..+5.4 / -3.0..+3.5 mV
    * - hysteresis
      - 48.3..50.3 / 48.3..49.9 / 48.9..49.9 mV
+     - 48.5..50.0 / 48.3..49.8 / 48.6..50.6 mV
      - 48.5..50.0 / 48.3..49.8 / 48.6..50.6 mV
    * - hysteresis_points
      - 48.7..49.4 / 48.7..49.8 / 48.7..49.8 mV
      - 48.5..49.5 / 48.4..49.7 / 48.6..50.1 mV
+     - 48.5..49.5 / 48.4..49.7 / 48.6..50.1 mV
    * - model_agreement
      - -0.11..+0.29 / 0.00..+0.37 / -0.22..+0.24 mV
+     - -0.11..+0.27 / -0.05..+0.18 / -0.43..0.00 mV
      - -0.11..+0.27 / -0.05..+0.18 / -0.43..0.00 mV
    * - hysteresis_agreement
      - +0.04..+0.52 / -0.44..+0.60 / -0.26..+0.52 mV
      - 0.00..+0.37 / -0.45..+0.35 / -0.42..+0.32 mV
+     - 0.00..+0.37 / -0.45..+0.35 / -0.42..+0.32 mV
    * - core_current, idle and searching
      - 9.72, 15.48 uA
+     - 9.73, 15.47 uA
      - 9.73, 15.47 uA
    * - function, flag_delay, powerup_hold, offset_sigma, noise, rail_current, trim_step,
        latch_hold, chatter_near_trip, chatter_far, mode, logic and flow rows
      - as in the README of 0a819ea
      - equal to the last printed digit
+     - equal to the last printed digit, but the flag delay at ss_cold, 266.940 ns
+       against 266.934 ns
+
+Between 5b788be (the same benches as 0351d81) and af85e07, 227 of the 235 values in
+``values.csv`` are equal to their last digit. Mismatch sample 8 at tt trims to code 16
+where it trimmed to 15, so its five trimmed errors moved from +2.4..+5.6 mV to
+-3.6..-0.4 mV and its hysteresis from 49.71 to 49.46 mV. Its 16 counted votes at code 16
+alternate and reach 9 at trtol 7 and 8 at trtol 1 (scratch runs of the search, failure
+notes): the part sits at the search's own tie, where the integration's error decides the
+bit as the comparator's noise does in silicon. The move is one trim step and leaves the
+row 11 mV inside its limit. The core current moved by 0.04 % with the current bench on
+klu, and the flag delay at ss_cold by 0.006 ns with the shorter slow ramp of the falling
+bench, which finds the same static trip to the printed digit.
 
 At tt, against a bisection run of 436e7e1 on the host of the CI run (same netlist and
 seeds, ``signoff sim``), every sample trimmed to the same code, the 40 falling thresholds

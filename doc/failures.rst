@@ -250,7 +250,20 @@ CI past its landing limit on a slow host
    steps, the offset reads start from a 6 mV bracket, and every bench's time-out is at
    least four times its longest run on such a host. CI prints the monitor bench's CPU as
    its unit and its own wall time in it. A faster search, at trtol 7, was tried and
-   dropped (next note).
+   dropped (next note). The run still took 17.0 units on a clean clone of 5b788be. The
+   search now runs at trtol 7 with a check of its codes (notes below), the current bench
+   on klu, the falling bench's slow ramp over 100 mV in place of 200 mV, ``make`` runs
+   the logic's flow beside the monitor bench and ``make test`` runs the tests beside both
+   configurations, the core's at nice 10; the run on af85e07 took 14.4 units.
+
+Core configuration starved at the lowest priority
+   With ``signoff/core.toml`` at nice 19 beside the macro's configuration, so that its
+   offset runs would take only the cores that the macro left idle, five of its 90 offset
+   runs had not finished after their 10-minute time-out (CI run on a clean clone of
+   24cef8d): a run that started in the first minute waited behind the macro's eight
+   benches, and one took 1021 s of wall time for about 7 s of CPU. At nice 10 the longest
+   took 166 s (CI run of 1add58a). The configuration runs at nice 10, and its offset
+   bench's time-out is 37 minutes, four times 166 s on a host 3.3 times slower.
 
 Search at trtol 7 depends on the environment
    ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE 'A' devices

@@ -22,14 +22,14 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 5b788be under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`, and every value equalled that of the run on 0351d81 before it. The run first built and ran the README's `make`, then `make test`, in 2378 s of wall time on 8 cores, 17.0 units of the 140 s of CPU that the monitor bench took at tt at its start, where the run on 0351d81 took 2024 s and 11.8 units of 172 s (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit af85e07 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. Every value equalled that of the run on 5b788be before this change but three: mismatch sample 8 at tt trims to code 16 where it trimmed to 15, since its votes at code 16 sit at the search's tie, so its five trimmed errors moved by one step (design review, failure notes); the core current in the search reads 15.472 µA against 15.466 µA with the current bench on klu; and the flag delay at ss_cold reads 266.940 ns against 266.934 ns with the falling bench's shorter slow ramp. The run first built and ran the README's `make`, then `make test`, in 1415 s of wall time on 8 cores, 14.4 units of the 98.2 s of CPU that the monitor bench took at tt at its start (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
 | flag_delay | extracted | ≤ 400 ns | 243 ns | 267 ns | 219 ns |
 | powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 48.8, 5795 ns | 47.0, 4892 ns | 20.5, 6569 ns |
-| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −1.4 to +5.6 mV | −1.9 to +5.4 mV | −3.0 to +3.5 mV |
+| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −3.6 to +3.9 mV | −1.9 to +5.4 mV | −3.0 to +3.5 mV |
 | offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
 | offset_sigma_extracted: 30 samples, `signoff/core.toml`, pending | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
@@ -88,7 +88,7 @@ The trim logic is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW
 
 Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`).
 
-The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 10 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 2.15 µs, five cycles into a search that starts at the clock edge at 1.65 µs. The idle current repeats every cycle, so 10 cycles give the same average as 20 did: 9.727 µA of core current at tt in the CI run named under Results, against 9.722 µA over 20 cycles in the CI run on a clean clone of c62ef4e. The worse of each pair is judged. The bench runs at reltol 3e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges. It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
+The current bench holds the macro and the routed logic, converted into the kit's standard-cell subcircuits by `tarmon/verilog_to_spice.py` (`build/logic/tarmon_trim.spice`, made by `make logic`), with each net's extracted wire capacitance from the flow lumped to ground. The kit's cell subcircuits carry no junction areas and no wiring of their own, so the logic's switching current is a low estimate. The logic is powered from the core, clocked from `clk`, and reads the macro's flag, while its code outputs drive the macro's code pins and code_in is tied to 16 through 1 kΩ. Rail and core current are averaged over the 10 cycles from 0.55 µs with trim_run low, and over the 20 cycles from 2.15 µs, five cycles into a search that starts at the clock edge at 1.65 µs. The idle current repeats every cycle, so 10 cycles give the same average as 20 did: 9.727 µA of core current at tt in the CI run named under Results, against 9.722 µA over 20 cycles in the CI run on a clean clone of c62ef4e. The worse of each pair is judged. The bench runs at reltol 3e-4, because at the default of 1e-3 the kit's flip-flops lost their state at clock edges, and on ngspice's klu solver, which took 0.59 of the CPU of the default sparse solver with the same currents to four digits (`signoff sim`, tt, two runs at once). It reads the code bus at three instants (16 while idle, 16 and then 8 during the search, as the flag stays low at a healthy rail) and prints no rail_ua or core_ua if any of them differs. The same RTL test bench also runs on the routed netlist (`make gate-test`).
 
 The figures below are from the CI run named under Results.
 
@@ -105,10 +105,10 @@ The figures below are from the CI run named under Results.
 
 ## Use
 
-    make          # netlists from the schematics and the drawn core's layout, then the monitor bench at tt
+    make          # netlists from the schematics and the drawn core's layout, then the monitor bench at tt, with the logic's flow beside them
     make logic    # the logic's flow and its routed netlist in kit cells, for the current bench
     make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
-    make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/
+    make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/, all beside each other, with every configuration but tarmon at nice 10
 
 | Target | Runs |
 |---|---|
@@ -184,28 +184,32 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | 0a819ea, kept before this change | 81 s | 30.9 min | 22.9 |
 | 436e7e1, on a slow host, failed on the model's time-outs | 265 s | 103.6 min | 23.5 |
 | 0351d81 | 172 s | 33.7 min | 11.8 |
-| 5b788be, the same benches, kept in `doc/ci_output.txt` | 140 s | 39.6 min | 17.0 |
+| 5b788be, the same benches | 140 s | 39.6 min | 17.0 |
+| 9ce5ead, current bench on klu, shorter slow ramp, `make` steps beside each other, with scratch runs beside it | 121 s | 31.1 min | 15.3 |
+| 1add58a, the search at trtol 7 with its replay check, `signoff/core.toml` at nice 10 | 88.6 s | 25.9 min | 17.5 |
+| 24cef8d, `signoff/core.toml` at nice 19; failed, five of its offset runs past their time-out | 122 s | 22.3 min | 10.9 |
+| af85e07, nice 10 again, kept in `doc/ci_output.txt` | 98.2 s | 23.6 min | 14.4 |
 
-The last two runs differ only in time-outs, tests and documents, and gave equal figures. The host's speed moved during this work: the monitor bench took between 104 and 172 s of CPU on it, and the run of 5b788be was 17 % longer in wall time while its unit, read once at its start, was 19 % shorter. A single run's figure in units therefore carries that spread, and 17.0 units is over the 14 that the plan allows (`signoff/pending`). On a host as slow as the one that failed, these runs would take about 52 and 75 minutes. Every bench's `minutes` is at least four times its longest run in either CI run scaled to such a host by that run's own unit (265 s against 172 or 140 s). The longest in the run of 5b788be are the current bench (10.3 minutes), the model (9.3), the trim (7.7), the chatter (7.6), the falling bench (5.5) and the monitor (5.4), each with eight or more simulations beside it.
+The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, within the 15 of the CI budget and over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81 and 5b788be, scaled to such a host by that run's own unit (265 s against 172 or 140 s), and every bench has run faster since. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
 
-CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The other two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81 (after), against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it:
+CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
-| Bench | Runs in CI | 1341291, host of 0a819ea | 436e7e1 | 0351d81 |
-|---|---|---|---|---|
-| monitor | 3 | 0.96 | | 1.00 (139 s) |
-| falling | 3 | 1.04 | | 0.99 |
-| powerup | 3 | 0.59 | | 0.54 |
-| mode | 3 | 0.52 | | 0.56 |
-| current, with the logic in kit cells (idle 20 cycles, then 10) | 1 | 4.22 | | 4.25 |
-| noise | 3 | 0.07 | | 0.03 |
-| chatter (reltol 3e-4, then 1e-4) | 3 | 2.07 | 1.99 | 2.35 |
-| offset, 30 samples | 1 (and 3 in `signoff/core.toml`) | 3.11 | | 1.88 |
-| trim, one sample | 24 | 2.74 | 2.80 | 1.58 |
-| model | 3 | 5.48 | 5.79 | 2.68 |
-| rtl | 1 | 0.15 | | 0.09 |
-| flow (no corners) | 1 | 1.04 | | 0.78 |
+| Bench | Runs in CI | 1341291, host of 0a819ea | 436e7e1 | 0351d81 | af85e07 |
+|---|---|---|---|---|---|
+| monitor | 3 | 0.96 | | 1.00 (139 s) | 1.00 (117 s) |
+| falling (slow ramp over 200 mV, then 100 mV) | 3 | 1.04 | | 0.99 | 0.80 |
+| powerup | 3 | 0.59 | | 0.54 | 0.72 |
+| mode | 3 | 0.52 | | 0.56 | 0.64 |
+| current, with the logic in kit cells (idle 20 cycles, then 10; klu from af85e07) | 1 | 4.22 | | 4.25 | 2.76 |
+| noise | 3 | 0.07 | | 0.03 | 0.03 |
+| chatter (reltol 3e-4, then 1e-4) | 3 | 2.07 | 1.99 | 2.35 | 2.52 |
+| offset, 30 samples | 1 (and 3 in `signoff/core.toml`) | 3.11 | | 1.88 | 2.01 |
+| trim, one sample (search at trtol 7 from af85e07) | 24 | 2.74 | 2.80 | 1.58 | 1.34 |
+| model | 3 | 5.48 | 5.79 | 2.68 | 2.64 |
+| rtl | 1 | 0.15 | | 0.09 | 0.11 |
+| flow (no corners) | 1 | 1.04 | | 0.78 | 0.94 |
 
-A trim sample now runs the 126 cycles of its search, which cost about 2.7 times a read's cycle because XSPICE holds the search at trtol 1, and then about 200 cycles of reads, against about 490 before (design review, CI2). The model bench reads both thresholds at the five points with the same reads and takes its kick residue at 2 ns steps. The chatter bench costs more than before, since its trip read is short but its holds now run at reltol 1e-4 (see the failure notes). The faults check reruns the trim step, latch hold, mode and logic rows after the spec check (117 s in the CI run).
+The benches that did not change moved by up to 0.18 units between the last two columns (powerup, mode, chatter, offset, flow), which is the spread of the unit between sessions. The current bench, the falling bench and the trim sample fell by more than that; the model, whose search now takes about 50 s less of its 300 s, moved by less than that spread. A trim sample runs the 126 cycles of its search, now at trtol 7 like every other transient, and then about 200 cycles of reads, against about 490 before the ramp reads (design review, CI2). The model bench runs the same search and reads both thresholds at the five points, and its block runs take 125 s of CPU at tt (divider ratios 16 s, bare offsets 37 s, front end 25 s, kick residues 46 s, scratch run alone). The chatter bench's holds run at reltol 1e-4 (see the failure notes). The faults check reruns the trim step, latch hold, mode and logic rows after the spec check (117 s in the CI run of af85e07), with the mode bench's three corners one after another.
 
 ## Tools
 
