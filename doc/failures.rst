@@ -254,7 +254,9 @@ CI past its landing limit on a slow host
    search now runs at trtol 7 with a check of its codes (notes below), the current bench
    on klu, the falling bench's slow ramp over 100 mV in place of 200 mV, ``make`` runs
    the logic's flow beside the monitor bench and ``make test`` runs the tests beside both
-   configurations, the core's at nice 10; the run on af85e07 took 14.4 units.
+   configurations, the core's at nice 10; the run on af85e07 took 14.4 units. In that run
+   the chatter and mode benches took 413 and 79 s, so that their time-outs were only 3.6
+   and 3.8 times those runs on a host three times slower; they are now 85 and 17 minutes.
 
 Core configuration starved at the lowest priority
    With ``signoff/core.toml`` at nice 19 beside the macro's configuration, so that its
@@ -295,39 +297,39 @@ Search codes lost with the flag held from the operating point
    part (16, 17 and 18 became 4 or 5), while the parts under 16 kept bits 3 and 2 and
    lost bit 1 (14 and 15 became 13). At ss_cold the operating point comes up with the
    flag asserted, and for a part that keeps bit 4 the flag does not move until the trial
-   of bit 3: in a scratch run of the nominal part's search it first fell at 2.75 us.
-   Through the whole first bit the logic's view of the flag therefore rests on the level
-   that the input bridge handed over at the operating point, where the uninitialised
-   reads lie, and a logic that saw the flag low there drops bit 4 as those parts did, and
-   bit 3 as well, since the flag stays asserted through both trials without an event. The
-   loss of bit 1 in the parts under 16 is not explained by this. The failure did not come
-   back in this work: the same clone and command gave 14 and 18 at trtol 7, and the
-   nominal part gave 16 in four scratch runs at trtol 7 (one with the reset and trim_run
-   edges moved off the clock's rising edges, with which they coincide in the bench) and
-   four at trtol 1, with and without the saves. The bench now feeds the logic's flag
-   input through a source that is low for the first 20 ns and follows the flag after, so
-   that the logic learns the flag's first level from an event, and after the search it
-   replays the logic's algorithm (``tarmon.model.search``) on the flag sampled just
-   before each of the 120 clock edges of the search, checks that the code pins carry each
-   decision's trial code, and fails the run as a simulation failure if the logic's code
-   differs. Unit cases in ``tests/test_trim.py`` give known parts across the codes, parts
-   that hold and release the flag through the first bit, logics that lost bit 4 or bit 1
-   against their waveform, and garbled waveforms. With that check the search runs at
-   trtol 7 again, in 52 s of CPU against 105 s at trtol 1 for the same sample at tt
-   (scratch runs, two at once). Over 8 samples at three corners and the three nominal
-   parts (``signoff sim`` of the trim and model benches at 1add58a's search against the CI
-   run of 9ce5ead), every code and figure equalled that of trtol 1 but tt sample 8's
-   (next note).
+   of bit 3: in a scratch run of the nominal part's search it first fell at 2.75 us
+   (extracted core). Through the whole first bit the logic's view of the flag therefore
+   rests on the level that the input bridge handed over at the operating point, where the
+   uninitialised reads lie, and a logic that saw the flag low there drops bit 4 as those
+   parts did, and bit 3 as well, since the flag stays asserted through both trials
+   without an event. The loss of bit 1 in the parts under 16 is not explained by this.
+   The failure did not come back in this work: the same clone and command gave 14 and 18
+   at trtol 7, and the nominal part gave 16 in four scratch runs at trtol 7 (one with the
+   reset and trim_run edges moved off the clock's rising edges, with which they coincide
+   in the bench) and four at trtol 1, with and without the saves. The bench now feeds the
+   logic's flag input through a source that is low for the first 20 ns and follows the
+   flag after, so that the logic learns the flag's first level from an event, and after
+   the search it replays the logic's algorithm (``tarmon.model.search``) on the flag
+   sampled just before each of the 120 clock edges of the search, checks that the code
+   pins carry each decision's trial code, and fails the run as a simulation failure if
+   the logic's code differs. Unit cases in ``tests/test_trim.py`` give known parts across
+   the codes, parts that hold and release the flag through the first bit, logics that
+   lost bit 4 or bit 1 against their waveform, and garbled waveforms. With that check the
+   search runs at trtol 7 again, in 52 s of CPU against 105 s at trtol 1 for the same
+   sample at tt (scratch runs, two at once). Over 8 samples at three corners and the
+   three nominal parts (``signoff sim`` of the trim and model benches at 1add58a's search
+   against the CI run of 9ce5ead), every code and figure equalled that of trtol 1 but tt
+   sample 8's (next note).
 
 A sample on the knife edge of the search
    tt sample 8 trims to 16 at trtol 7 and to 15 at trtol 1. Its 24 decisions at code 16
    read 111111110101011010101011 at trtol 7 and 111111110101010101010101 at trtol 1
-   (scratch runs of the bench's search, flag read just before each edge): after the eight
-   settling decisions the flag alternates from one decision to the next, and the 16
-   counted votes reach 9 in one run and 8 in the other. The part sits where the search's
-   own votes tie, so the integration's error decides the bit, as the comparator's noise
-   would in silicon. Its trimmed error at the five points moves from +2.4 to +5.6 mV to
-   -3.6 to -0.4 mV, one step, and stays within the limit either way.
+   (scratch runs of the bench's search on the extracted core, flag read just before each
+   edge): after the eight settling decisions the flag alternates from one decision to the
+   next, and the 16 counted votes reach 9 in one run and 8 in the other. The part sits
+   where the search's own votes tie, so the integration's error decides the bit, as the
+   comparator's noise would in silicon. Its trimmed error at the five points moves from
+   +2.4 to +5.6 mV to -3.6 to -0.4 mV, one step, and stays within the limit either way.
 
 Carried reads kept every node
    The carried reader ran ``delete all`` before each pause, and ngspice's ``delete``

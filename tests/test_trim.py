@@ -43,7 +43,6 @@ def waveform(part, logic_part=None, clock_edges=None, done=True, flag_delay=5e-9
     logic = part if logic_part is None else logic_part
     trials, result = logic_codes(lambda bit, trial: trial <= logic)
 
-    start = edges[FIRST_EDGE] if len(edges) > FIRST_EDGE else STOP
     code = np.full_like(time, 16.0)
     flag = np.zeros_like(time)
     for index in range(BITS * DECISIONS_PER_BIT):

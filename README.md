@@ -173,7 +173,7 @@ The reset test `tests/rtl/tarmon_trim_reset_tb.sv` starts with every input unkno
 
 In 27 of the searches on parts near an edge the result is not the model's `likely_code`, so the bench sees the votes' noise reach the result. The planted fault `tests/faults/tie_keeps_bit.patch` keeps a bit on a tie of 8 votes; the bench counts 55 failures with it, 21 of them wrong trim codes, and `signoff run signoff/tarmon.toml --only faults` reports it caught by logic_bench.
 
-The trim and model benches run the same RTL, compiled by Icarus, in ngspice's `d_cosim` beside the transistor macro (`tarmon/trim.py`). The search runs at trtol 7, the value of every other transient, where ngspice would lower it to 1 for a circuit with XSPICE devices, and takes half the CPU. The logic's flag input is low for the first 20 ns and follows the flag after, so that its first level reaches the logic as an event. After the search the bench replays the logic's algorithm (`tarmon.model.search`) on the flag read just before each of the 120 clock edges, up to the edge at which `trim_done` rises, checks that the code pins carry each decision's trial code a quarter period after its edge, and fails as a simulation failure if the replay's code differs from the logic's. This guards against a co-simulation whose logic does not act on the flag that the macro gives, as in one CI run in which every sample at ss_cold trimmed to a wrong code (see the failure notes); `tests/test_trim.py` holds its known answers and failing cases.
+The trim and model benches run the same RTL, compiled by Icarus, in ngspice's `d_cosim` beside the transistor macro (`tarmon/trim.py`). The search runs at trtol 7, the value of every other transient, where ngspice would lower it to 1 for a circuit with XSPICE devices, and takes half the CPU (52 against 105 s for one sample at tt, scratch runs of the bench's search, two at once). The logic's flag input is low for the first 20 ns and follows the flag after, so that its first level reaches the logic as an event. After the search the bench replays the logic's algorithm (`tarmon.model.search`) on the flag read just before each of the 120 clock edges, up to the edge at which `trim_done` rises, checks that the code pins carry each decision's trial code a quarter period after its edge, and fails as a simulation failure if the replay's code differs from the logic's. This guards against a co-simulation whose logic does not act on the flag that the macro gives, as in one CI run in which every sample at ss_cold trimmed to a wrong code (see the failure notes); `tests/test_trim.py` holds its known answers and failing cases.
 
 ## Run time
 
@@ -191,7 +191,7 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | af85e07, nice 10 again, kept in `doc/ci_output.txt` | 98.2 s | 23.6 min | 14.4 |
 | b10ddb6, documents only; all 235 values equal to those of af85e07 | 120 s | 24.6 min | 12.3 |
 
-The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, and the same code 12.3 units in the run of b10ddb6 half an hour later, within the 15 of the CI budget and, for the kept run, over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81 and 5b788be, scaled to such a host by that run's own unit (265 s against 172 or 140 s), and every bench has run faster since. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
+The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, and the same code 12.3 units in the run of b10ddb6 half an hour later, within the 15 of the CI budget and, for the kept run, over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 17 minutes; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
