@@ -191,7 +191,7 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | af85e07, nice 10 again, kept in `doc/ci_output.txt` | 98.2 s | 23.6 min | 14.4 |
 | b10ddb6, documents only; all 235 values equal to those of af85e07 | 120 s | 24.6 min | 12.3 |
 
-The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, and the same code 12.3 units in the run of b10ddb6 half an hour later, within the 15 of the CI budget and, for the kept run, over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 17 minutes; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
+The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, and the same code 12.3 units in the run of b10ddb6 half an hour later, within the 15 of the CI budget and, for the kept run, over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 20 minutes, the mode bench's after it took 94 s in the faults check of the run of 6c35311; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
