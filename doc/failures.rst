@@ -256,8 +256,8 @@ CI past its landing limit on a slow host
    the logic's flow beside the monitor bench and ``make test`` runs the tests beside both
    configurations, the core's at nice 10; the run on af85e07 took 14.4 units. In that run
    the chatter and mode benches took 413 and 79 s, so that their time-outs were only 3.6
-   and 3.8 times those runs on a host three times slower; they are now 85 and 20 minutes,
-   the mode bench's after it took 94 s in the faults check of the CI run of 6c35311.
+   and 3.8 times those runs on a host three times slower; they are now 85 and 25 minutes,
+   the mode bench's after it took 94 and 98 s in the CI runs of 6c35311 and 4898330.
 
 Core configuration starved at the lowest priority
    With ``signoff/core.toml`` at nice 19 beside the macro's configuration, so that its

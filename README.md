@@ -22,7 +22,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit af85e07 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. Every value equalled that of the run on 5b788be before this change but three: mismatch sample 8 at tt trims to code 16 where it trimmed to 15, since its votes at code 16 sit at the search's tie, so its five trimmed errors moved by one step (design review, failure notes); the core current in the search reads 15.472 µA against 15.466 µA with the current bench on klu; and the flag delay at ss_cold reads 266.940 ns against 266.934 ns with the falling bench's shorter slow ramp. The run first built and ran the README's `make`, then `make test`, in 1415 s of wall time on 8 cores, 14.4 units of the 98.2 s of CPU that the monitor bench took at tt at its start (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 4898330 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`, and every value equalled that of the runs on af85e07 and 6c35311. Every value equalled that of the run on 5b788be before this change but three: mismatch sample 8 at tt trims to code 16 where it trimmed to 15, since its votes at code 16 sit at the search's tie, so its five trimmed errors moved by one step (design review, failure notes); the core current in the search reads 15.472 µA against 15.466 µA with the current bench on klu; and the flag delay at ss_cold reads 266.940 ns against 266.934 ns with the falling bench's shorter slow ramp. The run first built and ran the README's `make`, then `make test`, in 1533 s of wall time on 8 cores, 9.0 units of the 169.6 s of CPU that the monitor bench took at tt at its start; runs of the same benches took 12.3 to 14.7 units, with units read at 94 to 120 s, so that figure flatters the run (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -188,10 +188,12 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | 9ce5ead, current bench on klu, shorter slow ramp, `make` steps beside each other, with scratch runs beside it | 121 s | 31.1 min | 15.3 |
 | 1add58a, the search at trtol 7 with its replay check, `signoff/core.toml` at nice 10 | 88.6 s | 25.9 min | 17.5 |
 | 24cef8d, `signoff/core.toml` at nice 19; failed, five of its offset runs past their time-out | 122 s | 22.3 min | 10.9 |
-| af85e07, nice 10 again, kept in `doc/ci_output.txt` | 98.2 s | 23.6 min | 14.4 |
+| af85e07, nice 10 again | 98.2 s | 23.6 min | 14.4 |
 | b10ddb6, documents only; all 235 values equal to those of af85e07 | 120 s | 24.6 min | 12.3 |
+| 6c35311, chatter and mode time-outs raised, tests and documents; all values equal | 94.1 s | 23.1 min | 14.7 |
+| 4898330, mode time-out raised; all values equal; kept in `doc/ci_output.txt` | 169.6 s | 25.6 min | 9.0 |
 
-The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The run of af85e07 took 14.4 units, and the same code 12.3 units in the run of b10ddb6 half an hour later, within the 15 of the CI budget and, for the kept run, over the 14 that the plan allows (`signoff/pending`); its processes took 9302 s of CPU (`times`), 82 % of its 8 cores. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 20 minutes, the mode bench's after it took 94 s in the faults check of the run of 6c35311; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
+The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The last four runs simulate the same benches with the same figures and took 1386 to 1533 s of wall time, while the unit read at their start took 98.2, 120, 94.1 and 169.6 s, so they count 14.4, 12.3, 14.7 and 9.0 units: within the 15 of the CI budget, and over the 14 that the plan allows in two of them (`signoff/pending`). The run of af85e07's processes took 9302 s of CPU (`times`), 82 % of its 8 cores, and that of 4898330's 10044 s. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 25 minutes, the mode bench's after it took 94 and 98 s in the runs of 6c35311 and 4898330; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
