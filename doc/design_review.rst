@@ -741,8 +741,9 @@ cell, which is not drawn yet.
        ``make`` ran the logic's flow beside the monitor bench, ``make test`` ran the tests
        beside both configurations, and ``signoff/core.toml`` ran at nice 10. The run on
        af85e07 passed in 1415 s, 14.4 units of a 98.2 s monitor bench, with its
-       processes taking 9302 s of CPU, 82 % of the 8 cores. That is within the 15 units of the CI budget and over the
-       plan's 14, which stays in ``signoff/pending``. Three more runs of the same
+       processes taking 9302 s of CPU, 82 % of the 8 cores. That is within the 15
+       units of the CI budget and over the plan's 14, which stays in
+       ``signoff/pending``. Three more runs of the same
        benches took 12.3, 14.7 and 9.0 units (the last kept in ``doc/ci_output.txt``,
        on 4898330), with the unit read by ``make`` between 94.1 and 169.6 s while the
        wall times lay between 1386 and 1533 s (README, Run time), so a single run's
