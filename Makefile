@@ -9,8 +9,9 @@ KIT_VERILOG = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
 CELLS = divider comparator tail_mirror out_latch strongarm_plain
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = comparator tail_mirror
+DRAWN = comparator tail_mirror out_latch divider
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+CORE_LAYOUTS = build/layout/comparator.gds build/layout/tail_mirror.gds
 SCHEMATIC_COPIES = $(DRAWN:%=build/xschem/%_schematic.spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -57,10 +58,16 @@ flow:
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/core.tcl
+$(CORE_LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
-	$(MAGIC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; exit 1; }; done
+	$(MAGIC) layout/core.tcl </dev/null > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	@for cell in comparator tail_mirror; do test -s build/layout/$$cell.gds || { echo "no $$cell.gds"; exit 1; }; done
+
+# the out_latch and divider scripts read their devices and nets from the schematic generators
+build/layout/%.gds: layout/%.tcl xschem/make_%.py xschem/sheet.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # datasheet curves from a signoff run of tarmon.toml and from make population
 RUN ?= build/signoff/tarmon
