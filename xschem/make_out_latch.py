@@ -46,12 +46,6 @@ class Schematic(Sheet):
         self.label(x, y + 30, bottom)
         self.text(note, x + 110, y - 8)
 
-    def wire_load(self, name, x, y, net, value):
-        self.place("devices/capa.sym", x, y, f"name={name}\nm=1\nvalue={value}\nfootprint=1206\ndevice=\"ceramic capacitor\"")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
-        self.text("wire load estimate", x + 90, y - 8)
-
     def inverter(self, stem, x, y, output, input_net, size_n, size_p, model_n="nfet_01v8", model_p="pfet_01v8",
                  note_n=None, note_p=None):
         self.mos(model_p, f"M{stem}_p", x, y - 40, size_p, output, input_net, "vdd", note_p)
@@ -199,17 +193,13 @@ def build_schematic():
     sheet.inverter("hold_b", gate_x, pair_y + 480, "hold_b", "hold", LOGIC_N, LOGIC_P,
                    note_n="min size", note_p="min size")
 
-    # start-up defaults and wire loads
+    # start-up defaults
     caps_y = check_y + 900
     sheet.text("below about 0.6 V at -40 C the core rises faster than these nodes can conduct, "
                "so each is tied to its hold level", stage_x, caps_y - 120, 0.25)
     sheet.mim("Cready", stage_x, caps_y, 2.5, "ready", "vss", "14 fF: ready stays low")
     sheet.mim("Chold", stage_x + 400, caps_y, 2.5, "vdd", "hold", "14 fF: hold follows vdd")
     sheet.mim("Chold_b", stage_x + 800, caps_y, 2.5, "hold_b", "vss", "14 fF: hold_b stays low")
-    loads_y = caps_y + 300
-    for index, (net, value) in enumerate([("outp", "2f"), ("outn", "2f"), ("flag", "5f"), ("tap", "2f"),
-                                           ("hold_b", "3f")]):
-        sheet.wire_load(f"Cw_{net}", stage_x + index * 300, loads_y, net, value)
 
     head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(head + sheet.lines) + "\n", sheet.devices
