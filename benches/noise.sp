@@ -6,6 +6,7 @@ TARMON noise: input-referred comparator noise during preamplification, an estima
 * the core is drawn; the drawn core, extracted, is printed beside it as information
 .include build/xschem/comparator_schematic.spice
 .include build/xschem/tail_mirror_schematic.spice
+.include build/xschem/out_latch_schematic.spice
 
 * core supply, and a separate one for the latches
 vsupply supply 0 dc {vdd}
@@ -44,7 +45,7 @@ creference vref 0 2p
 * schematic core with its out_latch
 xcomp core 0 clk inp inn tail outp outn comparator_schematic
 xmirror core 0 ibias tail aux tail_mirror_schematic
-xlatch load 0 outp outn vref aux flag out_latch
+xlatch load 0 outp outn vref aux flag out_latch_schematic
 cflag flag 0 20f
 
 * drawn core with its out_latch
