@@ -126,18 +126,13 @@ class Schematic(Sheet):
                 self.wire(cx, end_y, cx, end_y + (CHAIN_PITCH - 60 if down else 60 - CHAIN_PITCH))
 
 
-def loads(sheet, x, y, net, cap, wire, wire_value, well, area, perimeter, well_words):
+def loads(sheet, x, y, net, cap):
     sheet.devices.append(("cap", cap, "cap_mim_m3_1", CAP_SIDE, CAP_SIDE, 1, 1, net, "vss"))
     sheet.place("sky130_fd_pr/cap_mim_m3_1.sym", x, y,
                 f"name={cap} model=cap_mim_m3_1 W={CAP_SIDE} L={CAP_SIDE} MF=1 spiceprefix=X")
-    sheet.place("devices/capa.sym", x + 240, y,
-                f"name={wire}\nm=1\nvalue={wire_value}\nfootprint=1206\ndevice=\"ceramic capacitor\"")
-    sheet.place("sky130_fd_pr/diode.sym", x + 480, y,
-                f"name={well}\nmodel=model__parasitic__diode_pd2nw\narea={area}\nperim={perimeter}\nspiceprefix=X")
-    for offset, words in ((0, "1 pf spreads the comparator kick, 90 ns with the string"), (240, "wire load estimate"), (480, f"{well_words}, estimate")):
-        sheet.label(x + offset, y - 30, net)
-        sheet.label(x + offset, y + 30, "vss")
-        sheet.text(words, x + offset + 30, y + 40, 0.2)
+    sheet.label(x, y - 30, net)
+    sheet.label(x, y + 30, "vss")
+    sheet.text("1 pf spreads the comparator kick, 90 ns with the string", x + 30, y + 40, 0.2)
 
 
 def build():
@@ -255,9 +250,9 @@ def build():
     sheet.mos("nfet_01v8", "Mhyst_nor_na", gate_x + 220, gate_y + 40, LOGIC_N, "hyst", "trim_run", "vss", "vss")
     sheet.mos("nfet_01v8", "Mhyst_nor_nb", gate_x + 440, gate_y + 40, LOGIC_N, "hyst", "flag_b", "vss", "vss")
 
-    # tap load and n-well
+    # tap load
     out_y = 60 + CODES * ROW + 200
-    loads(sheet, 2220, out_y, "tap", "Ctap", "Cw_tap", "20f", "Dwell_tap", 250, 100, "n-well of the 32 mux pmos")
+    loads(sheet, 2220, out_y, "tap", "Ctap")
     sheet.text("route tap and ref side by side so both wire loads stay equal", 2200, out_y + 90, 0.2)
 
     # twin network for the reference
@@ -274,7 +269,7 @@ def build():
     sheet.text("and its off-gate leakage, repeated on ref. no mismatch needed, so mult is used", 2200, dummy_y - 55)
     sheet.mos("nfet_01v8_lvt", "Mdummy_n", 2220, dummy_y, MUX_N, "twin", "vss", "ref", "vss", copies=CODES - 1)
     sheet.mos("pfet_01v8_lvt", "Mdummy_p", 2460, dummy_y, MUX_P, "twin", "vdd", "ref", "ref", copies=CODES - 1)
-    loads(sheet, 2220, dummy_y + 200, "ref", "Cref", "Cw_ref", "20f", "Dwell_ref", 250, 100, "n-well of twin and dummy pmos")
+    loads(sheet, 2220, dummy_y + 200, "ref", "Cref")
 
     head_lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(head_lines + sheet.lines) + "\n", sheet.devices
