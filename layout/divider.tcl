@@ -281,7 +281,9 @@ proc chain {names anchor columns x y heading} {
         }
         strips [lindex $members 0]_column [model [lindex $members 0]] $length [expr {$count + 2}] $cx $centre
         foreach end {-1 1} {
-            dummy $cx [expr {$centre + $end * ($count + 1) / 2.0 * $step}] $width $length
+            set dy [expr {$centre + $end * ($count + 1) / 2.0 * $step}]
+            dummy $cx $dy $width $length
+            lappend ::vss_points $cx $dy
         }
         foreach name $members j [lsearch -all $members *] {
             set sy [expr {$first_y + $direction * $j * $step}]
@@ -292,6 +294,7 @@ proc chain {names anchor columns x y heading} {
                 bridge $previous $in
             } else {
                 keep $net $in
+                dict set ::ends $net $in
             }
             set net [other $name $net]
             set previous $out
@@ -300,21 +303,49 @@ proc chain {names anchor columns x y heading} {
         set y [expr {$y + $direction * ($count - 1) * $step}]
     }
     keep $net $previous
+    dict set ::ends $net $previous
+    return $net
 }
 
-proc halves {count} {
-    set half [expr {$count / 2}]
-    if {$half % 2} {return [list $half [expr {$count - $half}]]}
-    list [expr {$half + 1}] [expr {$half - 1}]
+# odd column counts, the larger ones first
+proc parts {count columns} {
+    set base [expr {$count / $columns}]
+    if {$base % 2 == 0} {incr base -1}
+    set counts [lrepeat $columns $base]
+    set left [expr {$count - $base * $columns}]
+    if {$left % 2} {error "$count strips do not split into $columns odd columns"}
+    for {set index 0} {$left > 0} {incr index} {
+        lset counts [expr {$index % $columns}] [expr {[lindex $counts [expr {$index % $columns}]] + 2}]
+        incr left -2
+    }
+    return $counts
 }
 
-# bottom and top of the string, each in two columns beside the trim block
+# string columns beside the trim block: the bottom of the string level with node 0, the top
+# level with node 31 and the twin string in the band between them
+set ::vss_points {}
+set ::ends [dict create]
 set bottom_names [named {^Rbottom[0-9]+$}]
 set top_names [named {^Rtop[0-9]+$}]
-set bottom_x [expr {$trim_right + 1.5 + [span [length [lindex $bottom_names 0]]] / 2}]
-chain $bottom_names $first_net [halves [llength $bottom_names]] $bottom_x [lindex [pin $first_net] 2] 1
-set top_x [expr {$bottom_x + 2 * $::column_pitch}]
-chain $top_names $last_net [halves [llength $top_names]] $top_x [lindex [pin $last_net] 2] -1
+set twin_names [named {^Rtwin[0-9]+$}]
+set unit [lindex $bottom_names 0]
+set unit_pitch [pitch [width $unit]]
+set column_x [expr {$trim_right + 1.5 + [span [length $unit]] / 2}]
+set ::column_pitch [expr {[span [length $unit]] + 1.0}]
+set first_y [lindex [pin $first_net] 2]
+set last_y [lindex [pin $last_net] 2]
+
+set bottom_columns [parts [llength $bottom_names] 2]
+chain $bottom_names $first_net $bottom_columns $column_x $first_y 1
+set top_columns [parts [llength $top_names] 4]
+set rail_net [chain $top_names $last_net $top_columns $column_x $last_y -1]
+
+set twin_columns [parts [llength $twin_names] 4]
+set band_low [expr {$first_y + ([lindex $bottom_columns 0] + 1) * $unit_pitch}]
+set band_high [expr {$last_y - ([lindex $top_columns 0] + 1) * $unit_pitch}]
+set twin_y [expr {($band_low + $band_high) / 2 - ([lindex $twin_columns 0] - 1) / 2.0 * $unit_pitch}]
+if {$band_high - $band_low < ([lindex $twin_columns 0] + 3) * $unit_pitch} {error "no room for the twin string"}
+set reference_net [chain $twin_names twin $twin_columns $column_x $twin_y 1]
 
 # a pin of the devices cell brought out to the given metal, one via pitch beyond the cell's edge
 proc leave {net metal} {
@@ -354,9 +385,9 @@ proc tap_strip {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
 }
 
-# s_h: the drain strip in the middle, sources outside, the two gate heads joined on metal 2.
-# returns the ends of its drain, source and gate wires on metal 2
-proc switch_at {name x y} {
+# s_h with its drain strip in the middle and sources outside; side -1 takes the drain and
+# source wires to the left on metal 2 and joins the two gate heads on the right
+proc switch_at {name x y side} {
     lassign [entry $name] kind name model w l fingers
     lassign [nets $name] drain gate source body
     set finger [expr {$w / $fingers}]
@@ -367,33 +398,32 @@ proc switch_at {name x y} {
     move to [um [expr {$x - [magic::i2u [expr {$x1 - $x0}]] / 2.0}]] [um [expr {$y - [magic::i2u [expr {$y1 - $y0}]] / 2.0}]]
     set pitch [expr {$l + 0.33}]
     set half [expr {$finger / 2}]
+    set outer [expr {$fingers / 2.0 * $pitch}]
 
-    # gates alternate between a head below and one above
+    # gate heads alternate below and above
     set reach [expr {$half + 0.95}]
-    foreach index [lsearch -all [lrepeat $fingers 0] 0] {
+    set loop [expr {$x - $side * ($outer + 1.2)}]
+    for {set index 0} {$index < $fingers} {incr index} {
         set gx [expr {$x + ($index + 0.5 - $fingers / 2.0) * $pitch}]
-        set side [expr {$index % 2 ? 1 : -1}]
-        rect m1 [expr {$gx - 0.145}] [expr {$y + $side * ($half + 0.2)}] [expr {$gx + 0.145}] [expr {$y + $side * $reach}]
-        via via1 $gx [expr {$y + $side * $reach}]
+        set gy [expr {$y + ($index % 2 ? 1 : -1) * $reach}]
+        rect m1 [expr {$gx - 0.145}] [expr {$y + ($index % 2 ? 1 : -1) * ($half + 0.2)}] [expr {$gx + 0.145}] $gy
+        via via1 $gx $gy
+        hwire m2 $gy $gx $loop
     }
-    set left [expr {$x - $fingers / 2.0 * $pitch - 1.2}]
-    hwire m2 [expr {$y - $reach}] $left [expr {$x - ($fingers / 2.0 - 0.5) * $pitch}]
-    hwire m2 [expr {$y + $reach}] $left [expr {$x + ($fingers / 2.0 - 0.5) * $pitch}]
-    vwire m2 $left [expr {$y - $reach}] [expr {$y + $reach}]
+    vwire m2 $loop [expr {$y - $reach}] [expr {$y + $reach}]
 
-    # source and drain strips
-    set right [expr {$x + $fingers / 2.0 * $pitch + 1.6}]
+    # drain and source strips, with a substrate tap between them and the wire ends
+    set end [expr {$x + $side * ($outer + 1.6)}]
     for {set index 0} {$index <= $fingers} {incr index} {
         set sx [expr {$x + ($index - $fingers / 2.0) * $pitch}]
-        set sy [expr {$index % 2 ? $y + 1.0 : $y - 1.0}]
-        via via1 $sx $sy
+        via via1 $sx [expr {$index % 2 ? $y + 1.0 : $y - 1.0}]
     }
-    hwire m2 [expr {$y - 1.0}] [expr {$x - $fingers / 2.0 * $pitch}] $right
-    hwire m2 [expr {$y + 1.0}] [expr {$x - ($fingers / 2.0 - 1) * $pitch}] $right
-    set tap [expr {$x + $fingers / 2.0 * $pitch + 0.65}]
-    tap_strip $tap [expr {$y - $half}] [expr {$tap + 0.17}] [expr {$y + $half}]
-    via via1 [expr {$tap + 0.085}] [expr {$y - 1.0}]
-    dict create $gate [list $left $y] $drain [list $right [expr {$y + 1.0}]] $source [list $right [expr {$y - 1.0}]]
+    hwire m2 [expr {$y - 1.0}] [expr {$x - $side * $outer}] $end
+    hwire m2 [expr {$y + 1.0}] [expr {$x - $side * ($outer - $pitch)}] $end
+    set tap [expr {$x + $side * ($outer + 0.735)}]
+    tap_strip [expr {$tap - 0.085}] [expr {$y - $half}] [expr {$tap + 0.085}] [expr {$y + $half}]
+    via via1 $tap [expr {$y - 1.0}]
+    dict create $gate [list $loop $y] $drain [list $end [expr {$y + 1.0}]] $source [list $end [expr {$y - 1.0}]]
 }
 
 # mim cap centred on x y; side 1 puts its bottom-plate strip on the right, -1 on the left.
@@ -415,7 +445,181 @@ proc cap_at {name x y side} {
     list $plate $strip
 }
 
-set switch_ends [switch_at Mhyst [expr {$trim_left + 5}] -12]
+# hysteresis resistor and switch below the twin string, beside the bottom of the string
+set hyst_names [named {^Rhyst[0-9]+$}]
+set foot_net [shared Rfill [lindex $hyst_names 0]]
+set column3 [expr {$column_x + 2 * $::column_pitch}]
+set column4 [expr {$column_x + 3 * $::column_pitch}]
+chain $hyst_names $foot_net [list [llength $hyst_names]] $column3 $first_y 1
+set hyst_top [expr {$first_y + [llength $hyst_names] * $unit_pitch}]
+bridge [dict get $::ends vss] [head $column3 $hyst_top [width [lindex $hyst_names end]] [length [lindex $hyst_names end]] -1]
+set switch_y [expr {$hyst_top + 4.5}]
+set switch [switch_at Mhyst $column4 $switch_y -1]
+
+# channel below the devices cell and the passives: one metal 2 track a net, reached by metal 3 drops
+set step_width [width [lindex $steps 0]]
+set channel_top [expr {min(-1.5, $dummy_below - $step_width / 2 - 1.0, $first_y - 1.5 * $unit_pitch - 1.0)}]
+set track_nets [list [lindex [nets Rfill] 0] $foot_net hyst twin vss]
+set ::tracks [dict create]
+foreach net $track_nets index [lsearch -all $track_nets *] {
+    dict set ::tracks $net [expr {$channel_top - $index * 1.0}]
+}
+set channel_bottom [expr {$channel_top - ([llength $track_nets] - 1) * 1.0}]
+set ::track_span [dict create]
+
+proc drop {net x y from} {
+    if {$from ne "m3"} {climb $from m3 $x $y}
+    set track [dict get $::tracks $net]
+    vwire m3 $x $y $track
+    via via2 $x $track
+    dict lappend ::track_span $net $x
+}
+
+# fill and foot from the ends of rfill, the bottom of the string and r_h
+lassign [nets Rfill] outer inner
+foreach net [list $outer $inner] {
+    set head [lindex [dict get $::heads $net] 0]
+    lassign $head x1 x2 y1 y2
+    drop $net [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.6}] m1
+}
+lassign [dict get $::ends $outer] x1 x2 y1 y2
+drop $outer [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] m1
+lassign [dict get $::ends $foot_net] x1 x2 y1 y2
+set foot_x [expr {($x1 + $x2) / 2}]
+drop $foot_net $foot_x [expr {($y1 + $y2) / 2}] m1
+lassign [dict get $switch $foot_net] x y
+hwire m2 $y $x $foot_x
+via via2 $foot_x $y
+
+# s_h gate and the twin string
+lassign [dict get $switch hyst] x y
+drop hyst $x $y m2
+lassign [dict get $::ends twin] x1 x2 y1 y2
+drop twin [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] m1
+
+# vss: dummies, s_h's source and the bottom plates, one drop a column
+foreach sign {-1 1} {
+    set x [expr {$trim_middle + $sign * ($gap / 2 + 3.3)}]
+    lappend ::vss_points $x $dummy_below $x $dummy_above
+}
+set columns [dict create]
+foreach {x y} $::vss_points {
+    climb m1 m3 $x $y
+    dict lappend columns [format %.3f $x] $y
+}
+dict for {x ys} $columns {
+    vwire m3 $x [tcl::mathfunc::max {*}$ys] [dict get $::tracks vss]
+    via via2 $x [dict get $::tracks vss]
+    dict lappend ::track_span vss $x
+}
+lassign [dict get $switch vss] x y
+via via2 $column4 $y
+
+# devices pins into the channel
+foreach net {hyst twin vss} {
+    lassign [leave $net m3] x y
+    drop $net $x $y m3
+}
+dict for {net xs} $::track_span {
+    hwire m2 [dict get $::tracks $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# caps side by side below the channel, tap and ref brought to them as a pair on metal 4
+set cap_w [width Ctap]
+set cap_l [length Ctap]
+set cap_half [expr {($cap_w + 1.86) / 2}]
+set cap_y [expr {$channel_bottom - 4.0 - $cap_l / 2}]
+set cap_left [expr {$trim_left + $cap_half}]
+set cap_right [expr {$cap_left + 2 * $cap_half + 1.6}]
+lassign [cap_at Ctap $cap_left $cap_y -1] tap_plate tap_strip
+lassign [cap_at Cref $cap_right $cap_y 1] ref_plate ref_strip
+foreach strip [list $tap_strip $ref_strip] {
+    set x [expr {([lindex $strip 0] + [lindex $strip 2]) / 2}]
+    vwire m3 $x [dict get $::tracks vss] [expr {[lindex $strip 3] - 1.0}]
+    via via2 $x [dict get $::tracks vss]
+    dict lappend ::track_span vss $x
+}
+hwire m2 [dict get $::tracks vss] [tcl::mathfunc::min {*}[dict get $::track_span vss]] [tcl::mathfunc::max {*}[dict get $::track_span vss]]
+
+set pair_y [expr {$channel_bottom - 1.3}]
+set cap_top [expr {$cap_y + $cap_l / 2 - 0.6}]
+set tap_net [lindex [nets Ctap] 0]
+set ref_net [lindex [nets Cref] 0]
+set middle [expr {($cap_left + $cap_right) / 2}]
+foreach net [list $tap_net $ref_net] sign {-1 1} level {0 1} {
+    lassign [leave $net m4] x y
+    set x_plate [expr {$middle + $sign * 3.0}]
+    set y_pair [expr {$pair_y - $level * 1.0}]
+    vwire m4 $x $y $y_pair 0.6
+    hwire m4 $y_pair $x $x_plate 0.6
+    vwire m4 $x_plate $y_pair $cap_top 0.6
+}
+
+# outline
+set west 0
+set south [expr {$cap_y - $cap_l / 2 - 1.0}]
+set east [expr {$column4 + $::column_pitch / 2 + 1.0}]
+set north [expr {max($device_height, $dummy_above + $step_width / 2, $last_y + 3 * $unit_pitch) + 1.5}]
+
+proc mark {name layer x y} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c $layer
+}
+set ports [dict create]
+
+# vrail: wide metal 4 from the top unit to the north edge, clear of every core net
+lassign [dict get $::ends $rail_net] x1 x2 y1 y2
+set x [expr {($x1 + $x2) / 2}]
+set y [expr {($y1 + $y2) / 2}]
+climb m1 m4 $x $y
+vwire m4 $x $y $north 1.2
+dict set ports $rail_net [list m4 $x [expr {$north - 0.3}]]
+
+# vref from the far end of the twin string to the east edge
+lassign [dict get $::ends $reference_net] x1 x2 y1 y2
+set y [expr {($y1 + $y2) / 2}]
+via via1 [expr {($x1 + $x2) / 2}] $y
+hwire m2 $y [expr {($x1 + $x2) / 2}] $east
+dict set ports $reference_net [list m2 [expr {$east - 0.1}] $y]
+
+# tap and ref ports on their pair
+foreach net [list $tap_net $ref_net] level {0 1} {
+    dict set ports $net [list m4 $middle [expr {$pair_y - $level * 1.0}]]
+}
+
+# inputs, vdd and vss: pins on the bottom edge run down to the south edge, others are
+# labelled where they leave the cell
+foreach net {vdd vss code0 code1 code2 code3 code4 flag trim_run} {
+    lassign [pin $net] layer x y
+    if {$y < 0.01} {
+        lassign [leave $net m3] x y
+        vwire m3 $x $y $south
+        if {$net eq "vss"} {via via2 $x [dict get $::tracks vss]}
+        dict set ports $net [list m3 $x [expr {$south + 0.3}]]
+    } else {
+        lassign [leave $net $layer] x y dx dy
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2 + 0.5 * $dx}] [expr {$y + 0.2 + 0.5 * $dy}]
+        dict set ports $net [list $layer $x $y]
+    }
+}
+
+set index 1
+foreach net {vrail vdd vss vref code0 code1 code2 code3 code4 flag trim_run tap ref} {
+    mark $net {*}[dict get $ports $net]
+    port make $index
+    incr index
+}
+
+# probed nets
+foreach net [dict keys $::device_pins node*] {
+    lassign [pin $net] layer x y
+    mark $net m2 [expr {$x + 0.3}] $y
+}
+mark $foot_net m3 $foot_x [expr {[dict get $::tracks $foot_net] + 0.5}]
+foreach net {hyst twin} {
+    lassign [leave $net m3] x y
+    mark $net m3 $x [expr {$y - 0.3}]
+}
 
 save divider
 gds write divider
