@@ -29,11 +29,11 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2}]
+    set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2}]
+    set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
@@ -108,9 +108,9 @@ proc span {length} {expr {$length + 4.16}}
 
 # contact head of a strip centred on x y at side -1 (left) or 1 (right): x1 x2 y1 y2
 proc head {x y width length side} {
-    set inner [expr {$x + $side * ($length / 2 + 0.05)}]
-    set outer [expr {$x + $side * ($length / 2 + 1.95)}]
-    set half [expr {$width / 2 - 0.05}]
+    set inner [expr {$x + $side * ($length / 2.0 + 0.05)}]
+    set outer [expr {$x + $side * ($length / 2.0 + 1.95)}]
+    set half [expr {$width / 2.0 - 0.05}]
     list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] [expr {$y - $half}] [expr {$y + $half}]
 }
 
@@ -119,9 +119,9 @@ proc bridge {a b} {
     lassign $a ax1 ax2 ay1 ay2
     lassign $b bx1 bx2 by1 by2
     if {min($ax2, $bx2) > max($ax1, $bx1)} {
-        rect m1 [expr {max($ax1, $bx1)}] [expr {($ay1 + $ay2) / 2}] [expr {min($ax2, $bx2)}] [expr {($by1 + $by2) / 2}]
+        rect m1 [expr {max($ax1, $bx1)}] [expr {($ay1 + $ay2) / 2.0}] [expr {min($ax2, $bx2)}] [expr {($by1 + $by2) / 2.0}]
     } else {
-        rect m1 [expr {($ax1 + $ax2) / 2}] [expr {max($ay1, $by1)}] [expr {($bx1 + $bx2) / 2}] [expr {min($ay2, $by2)}]
+        rect m1 [expr {($ax1 + $ax2) / 2.0}] [expr {max($ay1, $by1)}] [expr {($bx1 + $bx2) / 2.0}] [expr {min($ay2, $by2)}]
     }
 }
 
@@ -132,7 +132,7 @@ proc keep {net head} {dict lappend ::heads $net $head}
 # a via onto a head at height y, with metal 1 stretched to y when it falls outside it
 proc land {head y} {
     lassign $head x1 x2 y1 y2
-    set x [expr {($x1 + $x2) / 2}]
+    set x [expr {($x1 + $x2) / 2.0}]
     if {$y < $y1 + 0.2 || $y > $y2 - 0.2} {
         rect m1 $x1 [expr {min($y, $y1 + 1) - 0.25}] $x2 [expr {max($y, $y2 - 1) + 0.25}]
     }
@@ -198,8 +198,8 @@ for {set row 0} {$row < $rows} {incr row} {
     set right_span [expr {max($right_span, [span [length [lindex [dict get $slots $row,right] 0]]])}]
 }
 set trim_left [expr {$device_width + 3.0}]
-set trim_middle [expr {$trim_left + $left_span + $gap / 2}]
-set trim_right [expr {$trim_middle + $gap / 2 + $right_span}]
+set trim_middle [expr {$trim_left + $left_span + $gap / 2.0}]
+set trim_right [expr {$trim_middle + $gap / 2.0 + $right_span}]
 
 set row_y [lmap net $middle_nets {lindex [pin $net] 2}]
 set step_pitch [pitch [width [lindex $steps 0]]]
@@ -212,7 +212,7 @@ set dummy_above [expr {max([lindex $row_y end] + $step_pitch + 0.3, [lindex [pin
 # rfill has its first net at the outer end; a step enters on the side its row flows from
 proc trim_strip {name y sign flow entry_net} {
     set length [length $name]
-    set x [expr {$::trim_middle + $sign * ($::gap + [span $length]) / 2}]
+    set x [expr {$::trim_middle + $sign * ($::gap + [span $length]) / 2.0}]
     strips $name [model $name] $length 1 $x $y
     set width [width $name]
     if {$flow == 0} {
@@ -244,7 +244,7 @@ foreach y [list $dummy_below $dummy_above] row [list 0 [expr {$rows - 1}]] tag {
     foreach side {left right} sign {-1 1} {
         set name [lindex [dict get $slots $row,$side] 0]
         set length [length $name]
-        set x [expr {$trim_middle + $sign * ($gap + [span $length]) / 2}]
+        set x [expr {$trim_middle + $sign * ($gap + [span $length]) / 2.0}]
         strips trim_dummy_${tag}_$side [model $name] $length 1 $x $y
         dummy $x $y [width $name] $length
     }
@@ -330,7 +330,7 @@ set top_names [named {^Rtop[0-9]+$}]
 set twin_names [named {^Rtwin[0-9]+$}]
 set unit [lindex $bottom_names 0]
 set unit_pitch [pitch [width $unit]]
-set column_x [expr {$trim_right + 1.5 + [span [length $unit]] / 2}]
+set column_x [expr {$trim_right + 1.5 + [span [length $unit]] / 2.0}]
 set ::column_pitch [expr {[span [length $unit]] + 1.0}]
 set first_y [lindex [pin $first_net] 2]
 set last_y [lindex [pin $last_net] 2]
@@ -343,7 +343,7 @@ set rail_net [chain $top_names $last_net $top_columns $column_x $last_y -1]
 set twin_columns [parts [llength $twin_names] 4]
 set band_low [expr {$first_y + ([lindex $bottom_columns 0] + 1) * $unit_pitch}]
 set band_high [expr {$last_y - ([lindex $top_columns 0] + 1) * $unit_pitch}]
-set twin_y [expr {($band_low + $band_high) / 2 - ([lindex $twin_columns 0] - 1) / 2.0 * $unit_pitch}]
+set twin_y [expr {($band_low + $band_high) / 2.0 - ([lindex $twin_columns 0] - 1) / 2.0 * $unit_pitch}]
 if {$band_high - $band_low < ([lindex $twin_columns 0] + 3) * $unit_pitch} {error "no room for the twin string"}
 set reference_net [chain $twin_names twin $twin_columns $column_x $twin_y 1]
 
@@ -390,14 +390,14 @@ proc tap_strip {x1 y1 x2 y2} {
 proc switch_at {name x y side} {
     lassign [entry $name] kind name model w l fingers
     lassign [nets $name] drain gate source body
-    set finger [expr {$w / $fingers}]
+    set finger [expr {double($w) / $fingers}]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $finger l $l nf $fingers guard 0
     select cell $name
     lassign [box values] x0 y0 x1 y1
     move to [um [expr {$x - [magic::i2u [expr {$x1 - $x0}]] / 2.0}]] [um [expr {$y - [magic::i2u [expr {$y1 - $y0}]] / 2.0}]]
     set pitch [expr {$l + 0.33}]
-    set half [expr {$finger / 2}]
+    set half [expr {$finger / 2.0}]
     set outer [expr {$fingers / 2.0 * $pitch}]
 
     # gate heads alternate below and above
@@ -437,11 +437,11 @@ proc cap_at {name x y side} {
     select cell $name
     lassign [box values] x0 y0 x1 y1
     move to [um [expr {$x - [magic::i2u [expr {$x1 - $x0}]] / 2.0}]] [um [expr {$y - [magic::i2u [expr {$y1 - $y0}]] / 2.0}]]
-    set half [expr {($w + 1.86) / 2}]
-    set plate [list [expr {$x - $side * ($half - 0.395)}] [expr {$y - $l / 2 + 0.195}] \
-        [expr {$x + $side * ($half - 1.855)}] [expr {$y + $l / 2 - 0.195}]]
-    set strip [list [expr {$x + $side * ($half - 0.5)}] [expr {$y - $l / 2 - 0.14}] \
-        [expr {$x + $side * ($half - 0.02)}] [expr {$y + $l / 2 + 0.14}]]
+    set half [expr {($w + 1.86) / 2.0}]
+    set plate [list [expr {$x - $side * ($half - 0.395)}] [expr {$y - $l / 2.0 + 0.195}] \
+        [expr {$x + $side * ($half - 1.855)}] [expr {$y + $l / 2.0 - 0.195}]]
+    set strip [list [expr {$x + $side * ($half - 0.5)}] [expr {$y - $l / 2.0 - 0.14}] \
+        [expr {$x + $side * ($half - 0.02)}] [expr {$y + $l / 2.0 + 0.14}]]
     list $plate $strip
 }
 
@@ -458,7 +458,7 @@ set switch [switch_at Mhyst $column4 $switch_y -1]
 
 # channel below the devices cell and the passives: one metal 2 track a net, reached by metal 3 drops
 set step_width [width [lindex $steps 0]]
-set channel_top [expr {min(-1.5, $dummy_below - $step_width / 2 - 1.0, $first_y - 1.5 * $unit_pitch - 1.0)}]
+set channel_top [expr {min(-1.5, $dummy_below - $step_width / 2.0 - 1.0, $first_y - 1.5 * $unit_pitch - 1.0)}]
 set track_nets [list [lindex [nets Rfill] 0] $foot_net hyst twin vss]
 set ::tracks [dict create]
 foreach net $track_nets index [lsearch -all $track_nets *] {
@@ -480,26 +480,26 @@ lassign [nets Rfill] outer inner
 foreach net [list $outer $inner] {
     set head [lindex [dict get $::heads $net] 0]
     lassign $head x1 x2 y1 y2
-    drop $net [expr {($x1 + $x2) / 2}] [expr {$y1 + 0.6}] m1
+    drop $net [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.6}] m1
 }
 lassign [dict get $::ends $outer] x1 x2 y1 y2
-drop $outer [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] m1
+drop $outer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] m1
 lassign [dict get $::ends $foot_net] x1 x2 y1 y2
-set foot_x [expr {($x1 + $x2) / 2}]
-drop $foot_net $foot_x [expr {($y1 + $y2) / 2}] m1
-lassign [dict get $switch $foot_net] x y
-hwire m2 $y $x $foot_x
-via via2 $foot_x $y
+set foot_x [expr {($x1 + $x2) / 2.0}]
+climb m1 m3 $foot_x [expr {($y1 + $y2) / 2.0}]
+lassign [dict get $switch $foot_net] x foot_y
+hwire m2 $foot_y $x $foot_x
+drop $foot_net $foot_x $foot_y m2
 
 # s_h gate and the twin string
 lassign [dict get $switch hyst] x y
 drop hyst $x $y m2
 lassign [dict get $::ends twin] x1 x2 y1 y2
-drop twin [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] m1
+drop twin [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] m1
 
 # vss: dummies, s_h's source and the bottom plates, one drop a column
 foreach sign {-1 1} {
-    set x [expr {$trim_middle + $sign * ($gap / 2 + 3.3)}]
+    set x [expr {$trim_middle + $sign * ($gap / 2.0 + 3.3)}]
     lappend ::vss_points $x $dummy_below $x $dummy_above
 }
 set columns [dict create]
@@ -524,17 +524,22 @@ dict for {net xs} $::track_span {
     hwire m2 [dict get $::tracks $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# caps side by side below the channel, tap and ref brought to them as a pair on metal 4
+# caps side by side below the channel, in the order of their pins, so that tap and ref
+# reach them as a pair on metal 4 without crossing
 set cap_w [width Ctap]
 set cap_l [length Ctap]
-set cap_half [expr {($cap_w + 1.86) / 2}]
-set cap_y [expr {$channel_bottom - 4.0 - $cap_l / 2}]
+set cap_half [expr {($cap_w + 1.86) / 2.0}]
+set cap_y [expr {$channel_bottom - 4.0 - $cap_l / 2.0}]
 set cap_left [expr {$trim_left + $cap_half}]
 set cap_right [expr {$cap_left + 2 * $cap_half + 1.6}]
-lassign [cap_at Ctap $cap_left $cap_y -1] tap_plate tap_strip
-lassign [cap_at Cref $cap_right $cap_y 1] ref_plate ref_strip
-foreach strip [list $tap_strip $ref_strip] {
-    set x [expr {([lindex $strip 0] + [lindex $strip 2]) / 2}]
+set middle [expr {($cap_left + $cap_right) / 2.0}]
+set pair [lsort -real -index 1 [list [list Ctap [lindex [pin [lindex [nets Ctap] 0]] 1]] [list Cref [lindex [pin [lindex [nets Cref] 0]] 1]]]]
+set plates [dict create]
+foreach entry $pair centre [list $cap_left $cap_right] side {-1 1} {
+    set name [lindex $entry 0]
+    lassign [cap_at $name $centre $cap_y $side] plate strip
+    dict set plates $name $plate
+    set x [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
     vwire m3 $x [dict get $::tracks vss] [expr {[lindex $strip 3] - 1.0}]
     via via2 $x [dict get $::tracks vss]
     dict lappend ::track_span vss $x
@@ -542,50 +547,45 @@ foreach strip [list $tap_strip $ref_strip] {
 hwire m2 [dict get $::tracks vss] [tcl::mathfunc::min {*}[dict get $::track_span vss]] [tcl::mathfunc::max {*}[dict get $::track_span vss]]
 
 set pair_y [expr {$channel_bottom - 1.3}]
-set cap_top [expr {$cap_y + $cap_l / 2 - 0.6}]
-set tap_net [lindex [nets Ctap] 0]
-set ref_net [lindex [nets Cref] 0]
-set middle [expr {($cap_left + $cap_right) / 2}]
-foreach net [list $tap_net $ref_net] sign {-1 1} level {0 1} {
+set cap_top [expr {$cap_y + $cap_l / 2.0 - 0.6}]
+set ports [dict create]
+foreach entry $pair side {-1 1} level {1 0} {
+    set name [lindex $entry 0]
+    set net [lindex [nets $name] 0]
     lassign [leave $net m4] x y
-    set x_plate [expr {$middle + $sign * 3.0}]
+    set x_plate [expr {$middle + $side * 3.0}]
     set y_pair [expr {$pair_y - $level * 1.0}]
     vwire m4 $x $y $y_pair 0.6
     hwire m4 $y_pair $x $x_plate 0.6
     vwire m4 $x_plate $y_pair $cap_top 0.6
+    dict set ports $net [list m4 $x_plate [expr {$y_pair - 1.0}]]
 }
 
 # outline
 set west 0
-set south [expr {$cap_y - $cap_l / 2 - 1.0}]
-set east [expr {$column4 + $::column_pitch / 2 + 1.0}]
-set north [expr {max($device_height, $dummy_above + $step_width / 2, $last_y + 3 * $unit_pitch) + 1.5}]
+set south [expr {$cap_y - $cap_l / 2.0 - 1.0}]
+set east [expr {$column4 + $::column_pitch / 2.0 + 1.0}]
+set north [expr {max($device_height, $dummy_above + $step_width / 2.0, $last_y + 3 * $unit_pitch) + 1.5}]
 
 proc mark {name layer x y} {
     box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
 }
-set ports [dict create]
 
 # vrail: wide metal 4 from the top unit to the north edge, clear of every core net
 lassign [dict get $::ends $rail_net] x1 x2 y1 y2
-set x [expr {($x1 + $x2) / 2}]
-set y [expr {($y1 + $y2) / 2}]
+set x [expr {($x1 + $x2) / 2.0}]
+set y [expr {($y1 + $y2) / 2.0}]
 climb m1 m4 $x $y
 vwire m4 $x $y $north 1.2
 dict set ports $rail_net [list m4 $x [expr {$north - 0.3}]]
 
 # vref from the far end of the twin string to the east edge
 lassign [dict get $::ends $reference_net] x1 x2 y1 y2
-set y [expr {($y1 + $y2) / 2}]
-via via1 [expr {($x1 + $x2) / 2}] $y
-hwire m2 $y [expr {($x1 + $x2) / 2}] $east
+set y [expr {($y1 + $y2) / 2.0}]
+via via1 [expr {($x1 + $x2) / 2.0}] $y
+hwire m2 $y [expr {($x1 + $x2) / 2.0}] $east
 dict set ports $reference_net [list m2 [expr {$east - 0.1}] $y]
-
-# tap and ref ports on their pair
-foreach net [list $tap_net $ref_net] level {0 1} {
-    dict set ports $net [list m4 $middle [expr {$pair_y - $level * 1.0}]]
-}
 
 # inputs, vdd and vss: pins on the bottom edge run down to the south edge, others are
 # labelled where they leave the cell
@@ -615,7 +615,7 @@ foreach net [dict keys $::device_pins node*] {
     lassign [pin $net] layer x y
     mark $net m2 [expr {$x + 0.3}] $y
 }
-mark $foot_net m3 $foot_x [expr {[dict get $::tracks $foot_net] + 0.5}]
+mark $foot_net m2 [expr {$foot_x + 0.5}] $foot_y
 foreach net {hyst twin} {
     lassign [leave $net m3] x y
     mark $net m3 $x [expr {$y - 0.3}]
