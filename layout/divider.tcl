@@ -1,7 +1,7 @@
 # run from the project's root:
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/divider.tcl
 
-# device table: kind name model w l nf m, then the nets
+# device table, one list a device: kind name model w l nf m and the nets
 set ::root [pwd]
 set ::table {}
 foreach line [split [exec python3 $::root/xschem/make_divider.py --table] \n] {
@@ -11,11 +11,7 @@ foreach line [split [exec python3 $::root/xschem/make_divider.py --table] \n] {
 file mkdir build/layout
 cd build/layout
 
-set ::device_pins [dict create]
-set ::device_size {0 0}
-if {[file exists $::root/layout/divider_devices.tcl]} {
-    source $::root/layout/divider_devices.tcl
-}
+source $::root/layout/divider_devices.tcl
 
 file delete -force divider.mag
 load divider -silent
@@ -37,7 +33,7 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# one cut centred on x y with both metals around it; metal 3 and 4 pads are
+# one cut centred on x y with both metals around it. metal 3 and 4 pads are
 # 0.5 um square to meet their minimum area
 proc via {cut x y} {
     set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $cut]
@@ -78,7 +74,7 @@ proc named {pattern} {
     return $found
 }
 
-# the end of a chain that leaves toward the next device, and the one it enters by
+# the net two resistors of a chain share, and the far end of one of them
 proc shared {first second} {
     foreach net [lrange [nets $first] 0 1] {
         if {$net in [lrange [nets $second] 0 1]} {return $net}
@@ -140,7 +136,7 @@ proc land {head y} {
     return $x
 }
 
-# the head of a net nearest to height y, among those left of x
+# the head of a net nearest to height y, among those left of limit
 proc nearest {net y {limit 1e9}} {
     set best {}
     foreach head [dict get $::heads $net] {
@@ -151,7 +147,6 @@ proc nearest {net y {limit 1e9}} {
     }
     lindex $best 1
 }
-
 
 # substrate tap strip with metal 1 on it
 proc tap_strip {x1 y1 x2 y2} {
@@ -175,7 +170,7 @@ proc dummy {x y width length} {
 
 # unit chains: columns of strips from one generator call each, with a dummy at both ends
 # that is tied to vss on metal 3 through the column's middle. names run from the anchored
-# end; each column turns back at its far end, so an odd count keeps the next column's
+# end and each column turns back at its far end, so an odd count keeps the next column's
 # first strip level with the last one. lean -1 builds the columns leftward.
 set ::ends [dict create]
 set ::columns [dict create]
@@ -258,7 +253,7 @@ proc leave {net metal {reach 0.7} {width 0.4}} {
     list $ox $oy $dx $dy
 }
 
-# s_h with its drain strip in the middle and sources outside; side -1 takes the drain and
+# s_h with its drain strip in the middle and sources outside. side -1 takes the drain and
 # source wires to the left on metal 2 and joins the two gate heads on the right.
 # returns the ends of those wires by net
 proc switch_at {name x y side} {
@@ -300,8 +295,8 @@ proc switch_at {name x y side} {
     dict create $gate [list $loop $y] $drain [list $end [expr {$y + 1.0}]] $source [list $end [expr {$y - 1.0}]]
 }
 
-# mim cap centred on x y; side 1 puts its bottom-plate strip on the right, -1 on the left.
-# returns the top plate's metal 4
+# mim cap centred on x y, with its bottom-plate strip on the right for side 1 and on the
+# left for side -1. returns the top plate's metal 4
 proc cap_at {name x y side} {
     lassign [entry $name] kind name model w l
     box values 0 0 0 0
@@ -333,7 +328,7 @@ proc pin {net} {
 }
 
 # trim block
-# step 0 starts in the middle of the bottom row; after it the steps go two to a row,
+# step 0 starts in the middle of the bottom row. after it the steps go two to a row,
 # turning at alternate sides, so that every junction sits level with its node pin.
 # rfill takes the free slot at the bottom left, with the net it shares with the bottom of
 # the string at its inner end.
@@ -431,9 +426,8 @@ dict for {net list} $::heads {
     }
 }
 
-
 # bottom and top of the string in two columns beside the trim block. the top hangs from
-# node 31; the bottom hangs from node 0 in the outer column and comes back up the inner
+# node 31. the bottom hangs from node 0 in the outer column and comes back up the inner
 # one, so that its far end faces rfill's inner end.
 set unit [lindex $bottom_names 0]
 set unit_pitch [pitch [width $unit]]
@@ -444,7 +438,7 @@ set last_y [lindex [pin $last_net] 2]
 chain $bottom_names $first_net [parts [llength $bottom_names] 2] [expr {$column_x + $column_pitch}] $first_y -1 -1
 set rail_net [chain $top_names $last_net [parts [llength $top_names] 2] $column_x $last_y -1]
 
-# node wires on metal 2, level with their pins; node 0 and node 31 go on to the columns
+# node wires on metal 2, level with their pins. node 0 and node 31 go on to the columns
 foreach net [dict keys $::device_pins node*] {
     lassign [leave $net m2] x y
     set reach [land [nearest $net $y $trim_right] $y]
