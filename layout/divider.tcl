@@ -430,7 +430,6 @@ dict for {net list} $::heads {
 # node 31. the bottom hangs from node 0 in the outer column and comes back up the inner
 # one, so that its far end faces rfill's inner end.
 set unit [lindex $bottom_names 0]
-set unit_pitch [pitch [width $unit]]
 set column_pitch [expr {[span [length $unit]] + 1.0}]
 set column_x [expr {$trim_right + 1.5 + [span [length $unit]] / 2.0}]
 set first_y [lindex [pin $first_net] 2]
