@@ -250,7 +250,7 @@ def build():
     sheet.mos("nfet_01v8", "Mhyst_nor_na", gate_x + 220, gate_y + 40, LOGIC_N, "hyst", "trim_run", "vss", "vss")
     sheet.mos("nfet_01v8", "Mhyst_nor_nb", gate_x + 440, gate_y + 40, LOGIC_N, "hyst", "flag_b", "vss", "vss")
 
-    # tap load
+    # tap load and n-well
     out_y = 60 + CODES * ROW + 200
     loads(sheet, 2220, out_y, "tap", "Ctap")
     sheet.text("route tap and ref side by side so both wire loads stay equal", 2200, out_y + 90, 0.2)
