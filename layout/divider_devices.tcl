@@ -378,7 +378,6 @@ proc devices_draw {} {
     set xc [expr {$xb + 1.6}]
     set xm [expr {$xc + 1.6}]
     set mux_gate [expr {$xm + 1.55 + $mux_w + 0.32}]
-    set right_edge [expr {$mux_gate + 0.6}]
 
     set i 1
     foreach net {bit0 bit0_b bit1 bit1_b bit3 bit3_b bit4 bit4_b} {
@@ -388,6 +387,7 @@ proc devices_draw {} {
     set nand_x [expr {$last_track + 0.8 * ($i - 1) + 1.4}]
     dict set ::devices_tracks bit2 [expr {$nand_x + 4.4}]
     dict set ::devices_tracks bit2_b [expr {$nand_x + 5.2}]
+    set right_edge [expr {max($mux_gate + 0.6, $nand_x + 5.4)}]
     set ::devices_edge [dict create code0 1 code1 1 code2 1 code3 1 code4 1 flag 1 trim_run 1 hyst 1]
     set ::devices_landings [dict create]
     set ::devices_pins_drawn [dict create]
@@ -437,7 +437,8 @@ proc devices_draw {} {
         devices_lane [expr {$second + 0.7}] 2.63 $buffered 1
     }
 
-    # hyst gate in row -7: nor on the left, the flag inverter on its right
+    # hyst gate in row -7: nor on the left, the flag inverter on its right; its three
+    # pins leave on lanes about 0.9 um apart
     devices_row -7
     set ::devices_local [dict create]
     set hyst_a 1.3
@@ -449,7 +450,7 @@ proc devices_draw {} {
     devices_gate $hyst_a 0.75 [devices_field Mhyst_nor_na gate]
     devices_contact $hyst_b
     devices_box m1 $hyst_b [expr {$::devices_gate - 0.145}] [expr {$hyst_inverter - 0.7}] [expr {$::devices_gate + 0.145}]
-    devices_gate $hyst_inverter $::devices_gate [devices_field Mhyst_inverter_n gate]
+    devices_gate $hyst_inverter 2.63 [devices_field Mhyst_inverter_n gate]
     devices_via1 $middle [devices_y 1.75]
     devices_lane $middle 1.75 $hyst
 
@@ -566,16 +567,21 @@ proc devices_draw {} {
         devices_rect m2 0 [expr {[devices_y 0.75] - 0.14}] 0.6 [expr {[devices_y 0.75] + 0.14}]
         dict set ::devices_pins_drawn trim_run [list m2 0 [devices_y 0.75]]
     }
-    set ::device_pins $::devices_pins_drawn
-    dict set ::device_pins vss [list m3 [dict get $::devices_tracks vss] 0]
-    dict set ::device_pins vdd [list m3 [dict get $::devices_tracks vdd] 0]
-    dict set ::device_pins tap [list m1 [expr {$tap_well + 0.335}] $::devices_top]
-    dict set ::device_pins ref [list m1 [expr {$ref_well - 0.335}] $::devices_top]
-    dict set ::device_pins twin [list m2 0.3 $::devices_top]
+    set pins $::devices_pins_drawn
+    dict set pins vss [list m3 [dict get $::devices_tracks vss] 0]
+    dict set pins vdd [list m3 [dict get $::devices_tracks vdd] 0]
+    dict set pins tap [list m1 [expr {$tap_well + 0.335}] $::devices_top]
+    dict set pins ref [list m1 [expr {$ref_well - 0.335}] $::devices_top]
+    dict set pins twin [list m2 0.3 $::devices_top]
+    set ::device_pins [dict create]
+    dict for {net pin} $pins {
+        lassign $pin layer x y
+        dict set ::device_pins $net [list $layer [format %.3f $x] [format %.3f $y]]
+    }
 
     select top cell
     lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
-    set ::device_size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    set ::device_size [list [format %.3f [expr {$x1 - $x0}]] [format %.3f [expr {$y1 - $y0}]]]
     select clear
     save divider_devices
 }
