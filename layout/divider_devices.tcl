@@ -27,8 +27,7 @@ proc devices_expect {condition message} {
     }
 }
 
-# rows are 3.4 um apart and alternate in y, so that neighbours share a well or a
-# substrate rail; ry is measured from the row's nmos rail
+# row geometry (odd rows mirrored, ry from the row's own vss rail)
 proc devices_row {k} {
     set ::devices_base [expr {$::devices_origin + ($k - $::devices_first) * 3.4}]
     set ::devices_flip [expr {$k % 2}]
@@ -63,7 +62,7 @@ proc devices_via2 {x y} {
     devices_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# tap strips: contact, li and diffusion grown along the strip, mcon and metal 1 on top
+# tap strips
 proc devices_tap {kind x1 y1 x2 y2} {
     set contact [dict get {p psc n nsc} $kind]
     set diffusion [dict get {p psd n nsd} $kind]
@@ -79,10 +78,10 @@ proc devices_tap {kind x1 y1 x2 y2} {
     devices_rect mcon $x1 $y1 $x2 $y2
 }
 
-# one-finger device from the table, placed by the edge of its diffusion that faces the
-# middle of the row, with any gate contact on that side. The generator puts the cell's
-# bounding box on the box corner; that box reaches 0.13 um (nfet poly) or 0.31 um (pfet
-# n-well) past the diffusion on the far side, and is centred on the gate across it.
+# one-finger device, placed by the diffusion edge that faces the middle of its row.
+# The generator puts the cell's bounding box on the box corner. That box reaches
+# 0.13 um (nfet poly) or 0.31 um (pfet n-well) past the diffusion on the far side and
+# is centred on the gate.
 proc devices_mos {name x edge {instance ""} {contact 1}} {
     if {$instance eq ""} {set instance $name}
     set model [devices_field $name model]
@@ -109,8 +108,7 @@ proc devices_mos {name x edge {instance ""} {contact 1}} {
     select clear
 }
 
-# pfet turned on its side, diffusion along x from near to near + dir * w, gate
-# contact beyond the far end
+# pfet on its side, gate contact beyond the far end
 proc devices_mos_turned {name near ry dir {instance ""}} {
     if {$instance eq ""} {set instance $name}
     set model [devices_field $name model]
@@ -129,9 +127,7 @@ proc devices_mos_turned {name near ry dir {instance ""}} {
     select clear
 }
 
-# horizontal lanes on metal 2 and vertical tracks on metal 3. A lane runs from x to
-# the source of its net: a track (via2 there), an end point that another drawing
-# lands on (local), or the cell's left edge (pin)
+# metal 2 lane to a metal 3 track, a local end or the left edge
 
 proc devices_lane {x ry net {side 0}} {
     if {[dict exists $::devices_local $net]} {
@@ -159,7 +155,7 @@ proc devices_lane {x ry net {side 0}} {
     }
 }
 
-# gate contact on the nfet's poly, with mcon; a lane below it drops to it on metal 1
+# gate contact and its lane
 set ::devices_gate 1.295
 proc devices_contact {x} {
     devices_mcon $x $::devices_gate
@@ -174,7 +170,7 @@ proc devices_gate {x ry net {side 0}} {
     devices_lane $x $ry $net $side
 }
 
-# source and drain strips of a device at x: li up to the vdd rail, down to the vss rail
+# source and drain strips
 proc devices_strip {x l side} {
     return [expr {$x + $side * ($l / 2 + 0.145)}]
 }
@@ -186,13 +182,13 @@ proc devices_to_rail {x net} {
     }
 }
 
-# nmos diffusion up to 1.02, pmos from 1.69, mid heights 0.81 and 2.11
+# row heights
 set ::devices_nmid 0.81
 set ::devices_pmid 2.11
 
-# the pmos has no contact of its own: two contacts here would sit closer than licon.2
-# allows, and the generator's n-well around a pfet contact reaches too far down, so the
-# pmos gate runs down in poly to the nmos contact
+# nmos and pmos on one gate. The pmos has no contact of its own and reaches the nmos
+# contact in poly, because two contacts would sit closer than licon.2 allows and the
+# generator's n-well around a pfet contact reaches too far down.
 proc devices_place_pair {p n x} {
     devices_expect {[devices_field $p gate] eq [devices_field $n gate]} "$p and $n do not share a gate"
     set l [devices_field $n l]
@@ -202,7 +198,7 @@ proc devices_place_pair {p n x} {
     devices_box poly [expr {$x - $l / 2}] 1.38 [expr {$x + $l / 2}] 1.6
 }
 
-# inverter; its output leaves on metal 1 at x + side * 0.7
+# inverter, output riser on the given side
 proc devices_inverter {p n x side} {
     devices_place_pair $p $n $x
     set out [devices_field $n drain]
@@ -221,8 +217,7 @@ proc devices_inverter {p n x side} {
     return $out
 }
 
-# two-input nor: pmos in series from vdd, nmos in parallel; the output is joined on
-# metal 1 at the middle of the two columns and at the second pmos' outer strip
+# two-input nor
 proc devices_nor {pa pb na nb xa xb} {
     devices_place_pair $pa $na $xa
     devices_place_pair $pb $nb $xb
@@ -247,8 +242,7 @@ proc devices_nor {pa pb na nb xa xb} {
     return [list $out $middle]
 }
 
-# nand: nmos in series from the output at the first column down to vss at the last,
-# pmos in parallel; the output leaves on metal 1 at x0 - 0.75 on lane 2.19
+# nand, output on lane 2.19
 proc devices_nand {devices x0} {
     set count [llength $devices]
     set out [devices_field [lindex $devices 0 1] drain]
@@ -264,7 +258,7 @@ proc devices_nand {devices x0} {
         devices_expect {[devices_field $n drain] eq $upper} "$n does not hang from $upper"
         set upper [devices_field $n source]
 
-        # pmos: odd columns face their left neighbour with the output, even ones with vdd
+        # parallel pmos
         set left [devices_strip $x $l -1]
         set right [devices_strip $x $l 1]
         if {$i % 2} {
@@ -293,8 +287,7 @@ proc devices_nand {devices x0} {
     return $columns
 }
 
-# mux or twin column: nmos at x, the pfet on its side in the column's well, which lies
-# on the dir side of x; drains on lane 0.75 to drain_end, sources to the well's strap
+# mux or twin pair, its well on the dir side
 proc devices_pass {n p x dir instance_n instance_p} {
     set drain [devices_field $n drain]
     set source [devices_field $n source]
@@ -334,8 +327,7 @@ proc devices_pass {n p x dir instance_n instance_p} {
     return $gate
 }
 
-# well strap of a pass column: n-tap strip, with metal 1 from the first row's source
-# up to the top edge
+# well strap
 proc devices_strap {x bottom top} {
     devices_tap n [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
     devices_rect m1 [expr {$x - 0.17}] [expr {$bottom - 0.6}] [expr {$x + 0.17}] $::devices_top
@@ -354,9 +346,7 @@ proc devices_draw {} {
         }
     }
 
-    # floor plan: predecode rows -12 to -1 under the 32 select rows, the twin column on
-    # the left of the select rows, then the vss, vdd and predecode tracks, the select
-    # gates and the mux column with the node lanes leaving on the right
+    # floor plan
     set ::devices_first -12
     set ::devices_origin 0.3
     set ::devices_top [expr {$::devices_origin + 44 * 3.4 + 0.3}]
@@ -392,7 +382,7 @@ proc devices_draw {} {
     set ::devices_landings [dict create]
     set ::devices_pins_drawn [dict create]
 
-    # predecode rows: a nand each, with a code buffer or the hyst gate on the left
+    # predecode nands
     set nands {}
     for {set j 0} {$j < 8} {incr j} {
         lappend nands [list high$j 3]
@@ -418,7 +408,7 @@ proc devices_draw {} {
         incr k -1
     }
 
-    # code buffers in rows -12 to -8
+    # code buffers
     set buffer_x 1.3
     for {set i 0} {$i < 5} {incr i} {
         devices_row [expr {-12 + $i}]
@@ -437,8 +427,9 @@ proc devices_draw {} {
         devices_lane [expr {$second + 0.7}] 2.63 $buffered 1
     }
 
-    # hyst gate in row -7: nor on the left, the flag inverter on its right; its three
-    # pins leave on lanes about 0.9 um apart
+    # hyst gate
+    # flag comes down from lane 2.63 so that the row's three pins sit about 0.9 um apart
+    # for the vias that land on them
     devices_row -7
     set ::devices_local [dict create]
     set hyst_a 1.3
@@ -454,8 +445,7 @@ proc devices_draw {} {
     devices_via1 $middle [devices_y 1.75]
     devices_lane $middle 1.75 $hyst
 
-    # select rows: nor and inverter, the mux pair on the right and a twin or dummy pair on the left
-    set ::devices_pins_node {}
+    # select rows
     for {set k 0} {$k < 32} {incr k} {
         devices_row $k
         set ::devices_local [dict create]
@@ -479,13 +469,13 @@ proc devices_draw {} {
         box values [devices_um [expr {$xc + 0.7}]] [devices_um [devices_y 1.5]] [devices_um [expr {$xc + 0.7}]] [devices_um [devices_y 1.5]]
         label $select_b c m1
 
-        # mux pair, drain lane to the right edge
+        # mux pair
         set node [devices_field Mmux_n$k drain]
         dict set ::devices_local $node $right_edge
         devices_pass Mmux_n$k Mmux_p$k $xm 1 Mmux_n$k Mmux_p$k
         dict set ::devices_pins_drawn $node [list m2 $right_edge [devices_y 0.75]]
 
-        # twin pair in row 0, dummies above; drain lane to the twin strap on the left edge
+        # twin pair in row 0, dummies above
         if {$k == 0} {
             set n Mtwin_n
             set p Mtwin_p
@@ -562,7 +552,7 @@ proc devices_draw {} {
         devices_expect {[dict exists $::devices_pins_drawn $net] || $net eq "trim_run"} "no pin for $net"
     }
     if {![dict exists $::devices_pins_drawn trim_run]} {
-        # the table leaves trim_run unused: keep its pin as a stub in the hyst row
+        # no gate on trim_run, so its pin stays as a stub
         devices_row -7
         devices_rect m2 0 [expr {[devices_y 0.75] - 0.14}] 0.6 [expr {[devices_y 0.75] + 0.14}]
         dict set ::devices_pins_drawn trim_run [list m2 0 [devices_y 0.75]]
