@@ -69,6 +69,9 @@ build/layout/%.gds: layout/%.tcl xschem/make_%.py xschem/sheet.py
 	$(MAGIC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@"; exit 1; }
 
+# the divider's MOS are drawn as a cell of their own, which its script sources
+build/layout/divider.gds: layout/divider_devices.tcl
+
 # datasheet curves from a signoff run of tarmon.toml and from make population
 RUN ?= build/signoff/tarmon
 RUN_LABEL ?= signoff run signoff/tarmon.toml

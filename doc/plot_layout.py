@@ -1,4 +1,4 @@
-"""Writes doc/core_layout.png from the core's GDS with KLayout's layer colours."""
+"""Writes doc/core_layout.png from the four drawn leaves' GDS with KLayout's layer colours."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-CELLS = ["comparator", "tail_mirror"]
+CELLS = ["comparator", "tail_mirror", "out_latch", "divider"]
 GAP_UM = 6.0
 WIDTH_PX = 900
 
