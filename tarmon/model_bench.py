@@ -25,7 +25,7 @@ RESIDUE_STEP = 2e-9
 RESIDUE_STOP = 0.95e-6
 RESIDUE_INSTANTS = (849.5e-9, 949.5e-9)
 RESIDUE_DECISIONS = range(1, 9)
-RESIDUE_ABOVE = 9e-3
+RESIDUE_ABOVE = 13e-3
 RESIDUE_BELOW = 3e-3
 
 
@@ -177,8 +177,9 @@ def kick_residues(ng, common):
         check_decisions(decisions, asserted, f"a rail of {rail:.4f} V, {vdd:.2f} V, {temp} C")
         return residue_from(time, data["v(xdut.tap)"] - data["v(xdut.ref)"])
 
-    # about 3.5 mV above the falling trip at tt and 7.5 mV below the rising one: the residue moves by
-    # 0.003 mV at the tap for each mV at the rail, so both stay within 0.03 mV of it at the trip
+    # about 3.5 mV above the falling trip at tt on the extracted divider and 6 mV below the rising
+    # one: the residue moves by 0.003 mV at the tap for each mV at the rail, so both stay within
+    # 0.03 mV of it at the trip
     above = design.nominal_threshold(middle) + RESIDUE_ABOVE
     residues = {_point_key(v, t): residue(v, t, above, False) for v, t in trim.POINTS}
 
