@@ -147,9 +147,8 @@ Electrical characteristics
 --------------------------
 
 Figures marked CI come from ``signoff run`` in the CI run of ``.ci/run`` named in the
-README's results, on Magic's extraction of the drawn comparator and tail mirror with the
-divider and out_latch as schematics (extracted), or on the schematic leaves where the
-table says so. Figures marked model come from ``tarmon/model.py`` with parameters from
+README's results, on Magic's extraction of the four drawn leaves (extracted), or on the
+schematic leaves where the table says so. Figures marked model come from ``tarmon/model.py`` with parameters from
 block runs at the same corner. Limits are the specification's.
 
 .. list-table::
@@ -165,41 +164,41 @@ block runs at the same corner. Limits are the specification's.
      - Source
    * - threshold error after trim, 8 mismatch samples, five supply and temperature points each
      - extracted
-     - -3.6 to +3.9 mV
-     - -1.9 to +5.4 mV
-     - -3.0 to +3.5 mV
+     - -2.1 to +4.3 mV
+     - -3.3 to +3.1 mV
+     - -3.3 to +4.6 mV
      - ±15 mV
      - CI, trimmed_error
    * - rising less falling threshold after trim, the same samples at 27 C and 1.8 V
      - extracted
-     - 48.5 to 50.0 mV
-     - 48.3 to 49.8 mV
-     - 48.6 to 50.6 mV
+     - 48.2 to 52.0 mV
+     - 47.7 to 51.8 mV
+     - 48.3 to 52.2 mV
      - 35 to 65 mV
      - CI, hysteresis
    * - rising less falling threshold after trim, nominal part, five points
      - extracted
-     - 48.5 to 49.5 mV
-     - 48.4 to 49.7 mV
-     - 48.6 to 50.1 mV
+     - 48.6 to 49.6 mV
+     - 48.5 to 49.4 mV
+     - 48.3 to 49.7 mV
      - 35 to 65 mV
      - CI, hysteresis_points
    * - raw trip error at code 16, and release error against the nominal rising threshold (raw)
      - extracted
-     - +1.9, +8.1 mV
-     - -2.1, +10.1 mV
-     - +1.9, +8.1 mV
+     - +3.9, +14.1 mV
+     - +1.9, +12.1 mV
+     - +7.9, +14.1 mV
      - ±96 mV
      - CI, function
    * - raw threshold at code 16, 27 C and 1.8 V (raw)
      - extracted
-     - 3.0023 V
-     - 3.0021 V
-     - 3.0025 V
+     - 3.0063 V
+     - 3.0054 V
+     - 3.0070 V
      - 
      - CI, model bench
    * - trim step at the rail, mean of 31
-     - schematic divider
+     - extracted
      - 6.00 mV
      - 6.07 mV
      - 5.92 mV
@@ -207,16 +206,16 @@ block runs at the same corner. Limits are the specification's.
      - CI, trim_step
    * - flag delay after a 1 V/us fall, worst of four clock phases, with 15 mV of trimmed error
      - extracted
-     - 243 ns
-     - 267 ns
-     - 219 ns
+     - 272 ns
+     - 272 ns
+     - 249 ns
      - ≤ 400 ns
      - CI, flag_delay
    * - power-up hold margin, healthy rail
      - extracted
-     - 48.8 ns
-     - 47.0 ns
-     - 20.5 ns
+     - 50.6 ns
+     - 49.0 ns
+     - 39.3 ns
      - ≥ 0
      - CI, powerup_hold
    * - offset sigma before trim, 30 samples
@@ -225,7 +224,7 @@ block runs at the same corner. Limits are the specification's.
      - 1.77 mV
      - 1.83 mV
      - ≤ 4 mV
-     - CI, offset_sigma_extracted, open in signoff (see Limitations)
+     - CI, offset_sigma_extracted
    * - input noise, estimate from .noise in precharge
      - schematic
      - 0.19 mV
@@ -242,23 +241,23 @@ block runs at the same corner. Limits are the specification's.
      - CI, rail_current
    * - core current, trim logic idle and searching
      - extracted, logic as kit cells
-     - 9.73, 15.47 uA
+     - 10.45, 16.28 uA
      - 
      - 
      - ≤ 30 uA
      - CI, core_current
    * - model falling threshold less transistors' after trim, five points
      - model, extracted
-     - -0.11 to +0.27 mV
-     - -0.05 to +0.18 mV
-     - -0.43 to 0.00 mV
+     - -0.19 to -0.02 mV
+     - -0.17 to +0.16 mV
+     - -0.37 to +0.33 mV
      - ±3 mV
      - CI, model_agreement
    * - model rising threshold less transistors' after trim, five points
      - model, extracted
-     - 0.00 to +0.37 mV
-     - -0.45 to +0.35 mV
-     - -0.42 to +0.32 mV
+     - -0.30 to +0.38 mV
+     - -0.11 to +0.23 mV
+     - -0.24 to +0.58 mV
      - ±3 mV
      - CI, hysteresis_agreement
    * - flag edges after the first assertion, rail held 1, 3 and 10 mV above and below the settled trip for 50 cycles
@@ -276,12 +275,12 @@ block runs at the same corner. Limits are the specification's.
      - 0
      - CI, mode
    * - core check release, engage
-     - extracted mirror
-     - 1.455, 1.403 V
-     - 1.455, 1.403 V
-     - 1.457, 1.406 V
-     - 
-     - release bench, make design
+     - extracted
+     - 1.456, 1.402 V
+     - 1.455, 1.401 V
+     - 1.458, 1.405 V
+     - 1.40 to 1.50 V (release)
+     - CI, check_release in ``signoff/core.toml``
    * - trim logic after place and route, setup and hold slack at the kit's slow and fast
        Liberty with 5 % derate, routing violations
      - routed
@@ -338,7 +337,7 @@ lower tap.
 
 The rising threshold less the falling one at the rail, from operating points of the
 divider with the flag low and high (``divider_op`` in the CI run named in the README,
-schematic divider), and the share of R_h that S_h's on-resistance leaves in circuit:
+extracted divider), and the share of R_h that S_h's on-resistance leaves in circuit:
 
 .. list-table::
    :header-rows: 1
@@ -349,21 +348,21 @@ schematic divider), and the share of R_h that S_h's on-resistance leaves in circ
      - ss_cold
      - ff_hot
    * - hysteresis, code 0
-     - 54.09 mV
-     - 54.26 mV
-     - 53.39 mV
+     - 54.31 mV
+     - 54.46 mV
+     - 53.64 mV
    * - hysteresis, code 16
-     - 49.96 mV
-     - 50.07 mV
-     - 49.38 mV
+     - 50.17 mV
+     - 50.26 mV
+     - 49.60 mV
    * - hysteresis, code 31
-     - 46.24 mV
-     - 46.30 mV
-     - 45.74 mV
+     - 46.43 mV
+     - 46.47 mV
+     - 45.95 mV
    * - S_h in parallel with R_h, share of R_h
-     - 2.6 %
-     - 2.4 %
-     - 3.7 %
+     - 2.2 %
+     - 2.0 %
+     - 3.3 %
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +396,8 @@ the rail reached 75 mV above it.
 The plot shows both thresholds after trim over temperature for the nominal part at each
 corner (``model`` bench, which trims the nominal part with the transistors), and each
 trim sample's thresholds at 27 C and 1.8 V (``trim`` bench, eight samples a corner), all
-from the CI run named in the README on the extracted core.
+from the run on commit 1341291, with the core extracted and the divider and out_latch
+schematic. The plot was not remade after the drawing.
 
 .. image:: thresholds.png
 
@@ -419,11 +419,12 @@ The search votes with hysteresis off. Near its threshold the part then decides i
 alternating pattern, and the kick residue that the two input networks keep depends on
 those decisions. For the nominal part at tt, 9 of 16 votes assert up to 3.00173 V, while
 the falling threshold that the part shows in use, from a released flag, is 3.00239 V (a
-scratch run of both reads in one transient, extracted core). A code is therefore kept
+scratch run of both reads in one transient, extracted core, divider and out_latch
+schematic). A code is therefore kept
 only when its falling threshold lies about 0.66 mV above the trim rail, and the trimmed
 falling threshold at 27 C falls within about -2.3 to +3.7 mV of 3.000 V rather than ±3 mV.
-The eight samples a corner of the CI run lie within -1.9 to +3.8 mV there, with means of
-+1.33, +0.99 and +0.72 mV at tt, ss_cold and ff_hot. A trim rail about 0.3 mV lower
+The eight samples a corner of the CI run lie within -2.3 to +2.9 mV there, with means of
++1.34, +0.28 and +1.32 mV at tt, ss_cold and ff_hot. A trim rail about 0.3 mV lower
 would centre the window. The trim procedure keeps 2.997 V, and the error budget holds
 the shift.
 
@@ -468,8 +469,9 @@ the nominal part's drift.
 
 The table gives the mean, sigma and extremes of the threshold error in mV at each point.
 The model's columns come from ``make population`` and the transistor trim of 30 mismatch
-samples at tt beside them from ``make trim-population`` (extracted core), both run at
-commit 1341291 with the population step of the Makefile's recipe.
+samples at tt beside them from ``make trim-population`` (extracted core, divider and
+out_latch schematic), both run at commit 1341291 with the population step of the
+Makefile's recipe, before the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -523,11 +525,12 @@ whose resistors carry their own mismatch, spread from 47.4 to 50.3 mV at 27 C an
 with a sigma of 0.79 mV.
 
 The model row takes its raw threshold from the front end rather than from the bare core,
-because the kick residue of the two input networks moves the threshold by about 6.5 mV at
-the rail at tt (3.0023 V from the front end against 2.9958 V from the bare core's offset of
--0.27 mV). With the bare core's offset in its place (``make model-bare``), the model picks
-code 15 where the transistors trim to code 16. Its post-trim threshold is then still
-within -1.16 to +0.28 mV of theirs, because the miss is close to one whole step
+because the kick residue of the two input networks moves the threshold by about 10.5 mV at
+the rail at tt (3.0063 V from the front end against about 2.9958 V from the bare core's
+offset of -0.28 mV). With the bare core's offset in its place (``make model-bare``, run
+before the divider was drawn, when the residue moved the threshold by 6.5 mV), the model
+picked code 15 where the transistors trimmed to code 16. Its post-trim threshold was then
+still within -1.16 to +0.28 mV of theirs, because the miss is close to one whole step
 (6.14 mV) and folds back into the window. For a part whose trip lies near a code edge,
 a far smaller error slips the code, and the threshold then misses by nearly a whole step.
 
@@ -596,24 +599,92 @@ figures stand. The design review has the method and its checks.
 Layout
 ------
 
-The drawn core is the comparator (22.4 by 73.8 um, 1654 um2) and the tail mirror (45.2
-by 22.9 um, 1034 um2, areas from ``signoff run signoff/core.toml`` in CI), placed by ``layout/core.tcl`` from the kit's device generators.
-The input pair is eight fingers in two rows, ABBA over BAAB, with tied-off end dummies;
-the load resistors are interdigitated strips with end dummies; the capacitor between P
-and Q is two anti-parallel MIMs. DRC (the kit's KLayout deck and Magic's full rules),
-LVS in netgen and extraction pass. The divider, the out_latch and the trim logic are not
-drawn.
+All four analog leaves are drawn by short Magic scripts that place the kit's device
+generators at fixed coordinates and join them with straight wires. The comparator and
+tail mirror come from ``layout/core.tcl``. The out_latch (``layout/out_latch.tcl``) and the
+divider (``layout/divider.tcl``, with its MOS cell from ``layout/divider_devices.tcl``) take
+every device's size and terminal nets from the device table of the generator that writes
+their schematic (``--table``), so a change in the generator reaches the layout. DRC (the
+kit's KLayout deck and Magic's full rules), LVS in netgen and extraction pass for all
+four in ``signoff run signoff/core.toml``. The top cell that joins the leaves and the trim
+logic's placement beside it are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 52
+
+   * - Leaf
+     - Outline
+     - Area
+     - Arrangement
+   * - comparator
+     - 22.4 by 73.8 um
+     - 1654 um2
+     - input pair in eight fingers, ABBA over BAAB, with tied-off end dummies; load
+       resistors as interdigitated strips with end dummies; two anti-parallel MIMs
+       between P and Q
+   * - tail_mirror
+     - 45.2 by 22.9 um
+     - 1034 um2
+     - one row of mirror units and one of cascodes in the same order with a dummy at
+       each end; R0 in ten segments; decoupling MIMs over the devices
+   * - out_latch
+     - 35.8 by 74.6 um
+     - 2672 um2
+     - the core check's 29 units of 70 um in one array of 31 strips, the 9 upper units
+       spread symmetrically among the 20 lower ones, a dummy at each end; a logic column
+       beside it in which the two detectors are mirror images about the line between
+       their rows and the check's pair and loads sit side by side about one axis
+   * - divider
+     - 86.3 by 180.8 um
+     - 15601 um2
+     - a column of 44 device rows (predecode below, one row a code above, with the select
+       gates, the mux pair in an n-well on tap and the twin gate with its 62 dummies in an
+       n-well on ref); the 31 trim steps and Rfill in 16 rows of two strips between dummy
+       rows, each row level with its node pins; the string's 210 units in two columns
+       beside them, the top of the string above its foot, and the twin string's 48 units
+       beside the ref well, every column with end dummies; Ctap and Cref side by side
+       over their pins
+
+The areas are from ``signoff run signoff/core.toml`` in the CI run named in the README.
+The four leaves hold 20,961 um2.
+
+The macro has these views:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - View
+     - Source
+     - Made by
+   * - schematic
+     - ``xschem/*.sch``; ``divider.sch`` and ``out_latch.sch`` are generated
+     - ``xschem/make_divider.py``, ``xschem/make_out_latch.py``
+   * - SPICE
+     - ``build/xschem/*.spice`` with ``spice/tarmon_core.spice`` and ``spice/tarmon.spice``
+       above the leaves
+     - ``make netlists``
+   * - GDS
+     - ``build/layout/*.gds``, one a leaf
+     - ``make layout`` from ``layout/*.tcl``
+   * - extracted
+     - the flat netlist of each leaf with its wiring capacitance, which every row but
+       noise simulates
+     - signoff's extraction of the GDS (Magic), matched by netgen
+   * - model
+     - ``tarmon/model.py`` with parameters from the model bench
+     - ``signoff sim signoff/tarmon.toml model``, ``make population``
 
 .. image:: core_layout.png
 
 Limitations
 -----------
 
-The offset row is measured on the extracted comparator and tail mirror with the
-out_latch schematic as its load, and stands open in signoff until the out_latch is
-drawn. The divider, with R_h, S_h and the ``hyst`` gates, the out_latch and the trim
-logic are not drawn. The noise figures are estimates,
-because ngspice has no periodic noise analysis and its devices are silent in transient.
+The leaves are extracted one by one, so the wiring between them (tap and ref from the
+divider to the comparator, outp and outn, the tail, flag) is not in any figure. The top
+cell and the trim logic are not drawn. The noise figures are estimates, because ngspice
+has no periodic noise analysis and its devices are silent in transient.
 
 The model's drift over temperature comes from the bare core, the divider ratios and the
 kick residue of code 16, and its population gives every part the nominal part's drift and

@@ -553,8 +553,8 @@ Review of the hysteresis plan and of the built macro
 The plan's sections on hysteresis and on the drawn blocks were read against the built
 macro by one reviewer with no part in either, and the built macro was reviewed on its
 netlists, its CI run and the power-up and falling waveforms. Figures are from the CI run
-named in the README unless a row names another run. H1 and H6 are answered by the drawing
-of the out_latch and the divider, which has not been done.
+named in the README unless a row names another run. H1 and H6 were answered when the
+out_latch and the divider were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -573,8 +573,12 @@ of the out_latch and the divider, which has not been done.
      - A layout script takes its sizes from the generator that writes the schematic, and
        a fault's build remakes the layout.
      - ``signoff run signoff/tarmon.toml --only faults`` after each block is drawn.
-     - Open until the blocks are drawn. Both blocks are still schematics, so both
-       faults act on the netlists that the rows simulate, and CI catches them.
+     - ``layout/out_latch.tcl`` and ``layout/divider.tcl`` read every size and terminal
+       net from their generator's ``--table``, and each generator fault's build runs
+       ``make netlists layout``. In the CI run of 2999f84, with both blocks extracted,
+       ``trim_step_5mv`` reads 4.89 to 5.03 mV on the extracted divider and
+       ``detector_sizes_swapped`` leaves latch_step at ff_hot with no detector switching
+       point; both are caught.
    * - H2
      - moderate
      - With the rail at a code's nominal threshold the flag asserts and S_h shorts R_h,
@@ -634,8 +638,9 @@ of the out_latch and the divider, which has not been done.
        ``flag`` and ``trim_run`` as divider pins.
      - LVS of the divider, once it is drawn.
      - The inverter and NOR (``Mhyst_inverter``, ``Mhyst_nor``) and S_h are devices of
-       the divider schematic, typed out by ``xschem/make_divider.py``. The LVS test
-       waits for the divider's layout.
+       the divider schematic, typed out by ``xschem/make_divider.py``, and are drawn in
+       the divider's layout. LVS of the divider matches 645 devices and 13 ports
+       (``signoff run signoff/core.toml``).
    * - D1
      - moderate
      - The core's offset row stood in ``signoff/pending`` with a 'tool:' reason, while
@@ -643,9 +648,9 @@ of the out_latch and the divider, which has not been done.
      - The reason says that the out_latch is not drawn yet, and the row closes when it
        is.
      - ``signoff run signoff/core.toml`` ends in SIGNOFF PASS once the out_latch is drawn.
-     - The reason in ``signoff/pending`` now says so. ``signoff/core.toml`` ends in
-       SIGNOFF OPEN on that row alone, with sigma 1.78, 1.77 and 1.83 mV. The out_latch
-       is not drawn yet.
+     - The out_latch is drawn. ``signoff/core.toml`` ends in SIGNOFF PASS in the CI run of
+       2999f84, with sigma 1.78, 1.77 and 1.83 mV on the extracted comparator, tail
+       mirror and out_latch, and the row has left ``signoff/pending``.
    * - D2
      - minor
      - The conventional Strong Arm's P and Q overshoot the core by up to 0.9 V, with no
@@ -798,7 +803,10 @@ cell, which is not drawn yet.
        would miss ``hyst_ignores_trim_run``.
      - The layout script takes each device's terminal nets from the generator's table.
      - ``signoff run signoff/tarmon.toml --only faults`` with the divider drawn.
-     - Open: the divider is not drawn.
+     - The divider's scripts join every terminal to the net that the generator's table
+       names, so under the patch the NOR's two trim_run gates are drawn on vss, and LVS
+       matches the patched schematic (scratch copy). In the CI run of 2999f84 the mode row
+       on the extracted divider catches the fault with one error at tt.
    * - T4
      - moderate
      - A flat extraction adds dummies and wiring to every macro bench, and 15 to 20 % more
@@ -806,7 +814,12 @@ cell, which is not drawn yet.
      - Time one trim sample and one model run on the flat extraction before its layout
        key goes in, and keep the whole run within the budget.
      - The run-time table in units.
-     - Open for the flat macro. The table now counts every bench in units (README).
+     - Open for the flat macro. For the four leaves, before their layout keys went in,
+       pairs of ``signoff sim`` runs at tt, old and new netlists side by side, took 195
+       and 393 s for one trim sample and 178 and 350 s for the model bench (97 and 202 s
+       for the monitor bench). The CI run of 2999f84 took 12.9 units of the new
+       monitor bench, within the budget, and the time-outs follow its longest runs
+       (README, Run time).
    * - T5
      - minor
      - The floor plan's 15,000 um2 was below the leaves' measured outlines (about
@@ -880,3 +893,141 @@ lands after 20 to 40. The rising reads keep their 0.5 mV step. The ends of the r
 above move by at most 0.7 mV (the hysteresis at ff_hot), and every row keeps its margin:
 the largest trimmed error is 5.6 mV against a limit of 15 mV, and both agreements stay
 within ±0.5 mV against limits of ±3 mV.
+
+The drawn out_latch and divider
+-------------------------------
+
+The out_latch and the divider are drawn by ``layout/out_latch.tcl`` and
+``layout/divider.tcl`` (with the divider's MOS cell in ``layout/divider_devices.tcl``), which
+read each device's size and terminal nets from the generator's ``--table``. Their ideal
+wire loads and estimated well diodes left the schematics. DRC, LVS and PEX pass for all
+four leaves in ``signoff run signoff/core.toml``, and the datasheet's Layout section gives
+each leaf's arrangement and area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Group
+     - As drawn
+     - Against the plan
+   * - detectors
+     - detect_p and detect_n with their restore inverters in two rows of the logic
+       column, one the mirror image of the other about the line between them
+     - as planned
+   * - core check string
+     - one array of 31 strips of 70 um: the 9 upper units at slots 1, 4, 8, 11, 14, 17,
+       20, 24 and 27, the 20 lower units between them, a dummy at each end
+     - as planned; the metal 3 spines of the logic's nets run over the right part of the
+       array
+   * - core check pair
+     - Mpair_ref and Mpair_tap side by side as mirror images about the logic column's
+       axis, with Mload_ref and Mload_tap likewise in the row below
+     - one device each, so the shared centroid is a mirror about one axis
+   * - trim steps
+     - 31 steps and Rfill in 16 rows of two strips, turning at alternate sides so each
+       junction sits level with its node pin, a dummy row above and below
+     - as planned
+   * - string and twin
+     - 0.69 by 2.8 um units in columns beside the trim block (top and foot of the string)
+       and beside the ref well (twin), each column with end dummies
+     - as planned
+   * - mux and twin gates
+     - one row a code, the mux pair at the row's end in one n-well on tap; the twin gate
+       and its 62 dummies in a column of their own in an n-well on ref
+     - the dummies are drawn one by one where the schematic has m = 31
+   * - decoder
+     - rows of kit devices: 12 predecode rows with the code buffers and the hyst gate,
+       then the 32 select rows, mirrored in pairs to share wells and rails
+     - as planned
+   * - Ctap and Cref
+     - side by side over their pins at the top of the devices cell
+     - as planned
+
+Each row's figure before and after the drawing, from the CI runs on clean clones of
+4898330 (comparator and tail mirror extracted, divider and out_latch schematic, with their
+wire-load estimates) and 2999f84 (all four leaves extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 36
+
+   * - Row, tt / ss_cold / ff_hot
+     - 4898330
+     - 2999f84
+     - Move
+   * - function, trip and release
+     - +1.9, +8.1 / -2.1, +10.1 / +1.9, +8.1 mV
+     - +3.9, +14.1 / +1.9, +12.1 / +7.9, +14.1 mV
+     - up to 6.0 mV against a margin of 86 mV; the kick residue (below)
+   * - flag_delay
+     - 243 / 267 / 219 ns
+     - 272 / 272 / 249 ns
+     - +29 and +30 ns at tt and ff_hot, more than a tenth of the margin; the tap's
+       network
+   * - powerup_hold, healthy rail
+     - 48.8 / 47.0 / 20.5 ns
+     - 50.6 / 49.0 / 39.3 ns
+     - +18.8 ns at ff_hot, more than a tenth of its margin; the margin grew
+   * - trimmed_error
+     - -3.6..+3.9 / -1.9..+5.4 / -3.0..+3.5 mV
+     - -2.1..+4.3 / -3.3..+3.1 / -3.3..+4.6 mV
+     - ends move by up to 2.3 mV, more than a tenth of the margin; other parts
+   * - hysteresis
+     - 48.5..50.0 / 48.3..49.8 / 48.6..50.6 mV
+     - 48.2..52.0 / 47.7..51.8 / 48.3..52.2 mV
+     - the largest moves by 2.0 mV, more than a tenth of the margin; other parts
+   * - hysteresis_points
+     - 48.5..49.5 / 48.4..49.7 / 48.6..50.1 mV
+     - 48.6..49.6 / 48.5..49.4 / 48.3..49.7 mV
+     - within 0.4 mV
+   * - model_agreement
+     - -0.11..+0.27 / -0.05..+0.18 / -0.43..0.00 mV
+     - -0.19..-0.02 / -0.17..+0.16 / -0.37..+0.33 mV
+     - up to 0.33 mV, a tenth of the margin at ff_hot; the nominal part trims to 17
+   * - hysteresis_agreement
+     - 0.00..+0.37 / -0.45..+0.35 / -0.42..+0.32 mV
+     - -0.30..+0.38 / -0.11..+0.23 / -0.24..+0.58 mV
+     - up to 0.30 mV, just over a tenth of the margin at tt and ff_hot; the nominal part
+       trims to 17
+   * - core_current, idle and searching
+     - 9.73, 15.47 uA
+     - 10.45, 16.28 uA
+     - +0.81 uA against a margin of 14.5 uA
+   * - trim_step, latch_hold
+     - 6.00 / 6.07 / 5.92 mV; 0.00 / 0.05 / 0.12 mV
+     - 6.00 / 6.07 / 5.92 mV; 0.01 / 0.11 / 0.05 mV
+     - none that counts against the limits
+   * - offset_sigma, offset_sigma_extracted, noise, rail_current, chatter, mode, logic and
+       flow rows
+     - 
+     - 
+     - equal to the printed digit
+
+The kick residue at code 16 at tt, tap less reference at the decision instant, is -2.96 mV
+on the extracted divider against -1.94 mV on its schematic (``residue``, both runs side by
+side). The extracted tap sees 1.72 pF at 10 MHz against 1.52 pF before and ref 1.52
+against 1.42 pF (``divider_op``), so the two networks now differ by 0.20 pF where they
+differed by 0.10 pF. The tap and ref nets themselves carry 162 and 166 fF of extracted
+wiring, so the difference lies beyond them, through the mux gate on node16 and the string,
+and it was not split further. The residue moves the trip up by about 3 mV at the rail, which shows
+in the raw function row and moves the nominal part's code from 16 to 17, and trim removes
+it. The drift of the residue over supply and temperature is within the trimmed error and
+agreement rows above. The larger tap capacitance lengthens the tap network's time
+constant (about 90 kohm with 1.7 pF) by about 13 %, which adds its lag to the flag delay
+at 1 V/us. The power-up margin is the wait from the hold's release to the flag's first
+clearing decision, so it moves with where the release falls in the clock period. At
+ff_hot it grew by 18.8 ns with the extracted hold path, which carries 16 fF of wiring on
+hold_b against the 3 fF estimate. The release and fall instants were not compared
+separately.
+
+The extraction renumbers the devices and draws the twin's 62 dummies one by one, so each
+mismatch sample of 2999f84 draws a different part from the sample of the same number
+before. The eight samples at tt trimmed to codes 16 to 18 where those of 4898330 trimmed to
+14 to 18. The trimmed error and hysteresis rows are therefore new draws of eight parts,
+and their ranges move as a new draw moves them, within ±4.6 mV and 47.7 to 52.2 mV. The
+nominal part draws no mismatch, and its hysteresis at the five points moved by at most
+0.4 mV. Its agreement rows moved by up to 0.30 mV, with the part now at code 17.
+
+Matching tap and ref again, by loading ref with the twin of the node wiring, is open. Every
+row holds with the networks as drawn.

@@ -145,6 +145,67 @@ Empty GDS from a second layout run
    generated device cells had never been written, and the GDS came out with no shapes.
    Each leaf's section now deletes its old ``.mag`` before loading it.
 
+Sizes halved to integers
+   In the out_latch and divider scripts Tcl's ``expr`` divided integer sizes from the
+   device table as integers. A device of L = 1 um put its source and drain vias onto its
+   gate, and S_h's half finger came out 2 um in place of 2.5 um, so its gate contact's
+   metal 1 touched its drain and source and shorted S_h to vss (a netgen run on the
+   divider without its decoder). Every size is now read as a real number.
+
+Wells and taps on the wrong rows
+   The first out_latch drew its n-taps under the nmos rows, and Magic found 72 diff/tap.10
+   errors. p-taps now sit under the nmos and n-taps under the pmos. In the divider's
+   select rows the pfet generator draws its n-well 0.5 um past its gate contact, which
+   left the nmos and pmos poly contacts of each column 0.265 um apart (423 li and licon
+   errors). The pmos is now drawn without a contact and its poly gate is carried to the
+   nmos contact.
+
+Metal spacing and area at vias
+   Via pads centred on gate contacts came within 0.115 um of the source and drain
+   contacts (met1.2), metal 4 ended flush with via3 (via3.5), a MIM's bottom-plate via2
+   landed inside the capacitor (met3.6), metal 3 pads of the tap and ref vias came within
+   1.34 um of the MIMs (capm.11 and capm.2b_a), and a 0.4 um metal 3 wire met a 0.5 um
+   pad with a notch (met3.2). Gate lanes now start beyond the highest gate contact, metal
+   4 runs 0.2 um past its vias, the plate's via sits between the capacitor and its
+   contacts on a 0.5 um pad, the caps sit 0.95 um higher, and that wire is 0.5 um wide.
+   Seven input pins of the divider began as 0.1 um metal 2 slivers (m2 width and area),
+   and the hyst and flag pins sat 0.455 um apart (m2.2). The pins are now full-width lanes
+   about 0.9 um apart.
+
+Nets merged or left open in the divider
+   Four LVS faults were found before the divider matched. The metal 4 wires of tap and ref
+   crossed because the two caps stood in the opposite order to their pins, which merged
+   the two nets. The foot via on Rfill's outer head sat on node0's metal 2 wire and merged
+   node0 with foot. S_h's drain via landed above the end of the foot wire and left the
+   drain open. The tap and ref straps of the mux and twin columns began above row 0 and
+   left that row's sources open. The caps now stand over their own pins, the foot via
+   sits on the lower part of the head, the foot wire starts at the drain wire's height,
+   and both straps reach row 0. Magic also found no substrate tap within 15 um of S_h
+   (LU.2), and a tap strip tied to its source now sits beside it.
+
+Fault patch no longer applied
+   A reworded comment in ``make_divider.py`` was part of the context of
+   ``hyst_ignores_trim_run.patch``, which then failed ``git apply``. The comment was
+   restored, and each patch is checked with ``git apply --check`` after a generator
+   edit.
+
+Extracted divider doubles the CPU of every macro bench
+   With all four leaves extracted the monitor bench took 202 s of CPU at tt against 97 s
+   with the divider and out_latch as schematics, the two runs side by side. A trim sample
+   took 393 against 195 s and the model bench 350 against 178 s. The out_latch alone
+   changes nothing measurable. In scratch copies of the monitor deck, run alone one
+   thread each, the extracted divider without its 2,427 wiring capacitors took 104 s
+   against 131 s with them, and keeping only the capacitors on the string, node, tap, ref
+   and twin nets cost as much as keeping all. Removing the capacitors of the string's
+   inner nodes saved 19 %. The kit's resistor model already puts a capacitor at each end
+   of every unit, so these nodes were not new states. Set against a pair of the old and
+   new decks run side by side (93 and 161 s), the divider's extracted devices without any
+   wiring capacitance would cost about 1.4 times the schematic's. That part was not
+   traced further. The extraction holds, among others, the 62 dummy gates drawn one by
+   one where the schematic held two instances with m = 31. The extraction is signed off
+   as Magic gives it, and the time-outs of the benches that hold the divider were raised
+   with it (README, Run time).
+
 Bench scripting
 ---------------
 
@@ -421,6 +482,16 @@ Model short of the drift over temperature
    more with S_h on after asserted decisions for the rising threshold. The nominal part
    then lies within -0.31 to +0.60 mV of the transistor trim at the three corners, and
    its rising threshold within -0.92 to +0.65 mV (``model`` bench, extracted core).
+
+Residue read asserting on the extracted divider
+   With the divider drawn, the model bench at tt stopped with "decisions [False, False,
+   False, False, False, False, True, False] at a rail of 3.0060 V, 1.80 V, 27 C, where
+   all should be released". Its residue reads held the rail 9 mV above the nominal code 16
+   threshold, 3.5 mV above the part's falling trip before the drawing. The kick residue
+   at code 16 is 1.0 mV more negative at the input on the extracted divider (``residue``
+   at tt, -2.96 against -1.94 mV, both runs side by side), so the trip rose by about
+   3 mV at the rail and the seventh decision turned. The reads now sit 13 mV above the
+   nominal threshold, which moves the residue they take by about 0.01 mV at the tap.
 
 Flow under a parallel make
    The first CI run on a clean clone failed after 2 s: ``make -j 2 layout logic`` handed

@@ -22,46 +22,49 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 4898330 under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`, and every value equalled that of the runs on af85e07 and 6c35311. Every value equalled that of the run on 5b788be before this change but three: mismatch sample 8 at tt trims to code 16 where it trimmed to 15, since its votes at code 16 sit at the search's tie, so its five trimmed errors moved by one step (design review, failure notes); the core current in the search reads 15.472 µA against 15.466 µA with the current bench on klu; and the flag delay at ss_cold reads 266.940 ns against 266.934 ns with the falling bench's shorter slow ramp. The run first built and ran the README's `make`, then `make test`, in 1533 s of wall time on 8 cores, 9.0 units of the 169.6 s of CPU that the monitor bench took at tt at its start; runs of the same benches took 12.3 to 14.7 units, with units read at 94 to 120 s, so that figure flatters the run (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF OPEN on its one pending row. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of the drawn comparator and tail mirror (`layout/core.tcl`) with the divider and the out_latch as schematics. The noise row stays on the schematic leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 2999f84 under `mktemp -d` with an empty HOME, the first with all four analog leaves drawn. Its output is kept in `doc/ci_output.txt`. The run first built and ran the README's `make`, then `make test`, in 3096 s of wall time on 8 cores, 12.9 units of the 239 s of CPU that the monitor bench took at tt at its start (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF PASS, with DRC, LVS and PEX of the four leaves, its 4 rows and 2 of 2 planted layout faults. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of all four drawn leaves (`layout/core.tcl`, `layout/out_latch.tcl`, `layout/divider.tcl`), each leaf extracted on its own; the wiring between the leaves is not drawn. The noise row stays on schematic copies of the leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed and before the divider and out_latch were drawn. The design review compares every row with its figure before the drawing.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +1.9, +8.1 mV | −2.1, +10.1 mV | +1.9, +8.1 mV |
-| flag_delay | extracted | ≤ 400 ns | 243 ns | 267 ns | 219 ns |
-| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 48.8, 5795 ns | 47.0, 4892 ns | 20.5, 6569 ns |
-| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −3.6 to +3.9 mV | −1.9 to +5.4 mV | −3.0 to +3.5 mV |
+| function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +3.9, +14.1 mV | +1.9, +12.1 mV | +7.9, +14.1 mV |
+| flag_delay | extracted | ≤ 400 ns | 272 ns | 272 ns | 249 ns |
+| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 50.6, 5694 ns | 49.0, 4790 ns | 39.3, 6482 ns |
+| trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −2.1 to +4.3 mV | −3.3 to +3.1 mV | −3.3 to +4.6 mV |
 | offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
-| offset_sigma_extracted: 30 samples, `signoff/core.toml`, pending | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
+| offset_sigma_extracted: 30 samples, `signoff/core.toml` | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
 | noise: estimate from `.noise` (stretch 0.3 mV) | schematic | ≤ 0.6 mV | 0.19 mV | 0.13 mV | 0.28 mV |
 | noise, extracted estimate (information) | extracted | – | 0.13 mV | 0.10 mV | 0.19 mV |
 | rail_current: worse of trim_run low and searching | extracted | ≤ 10 µA | 8.27 µA | – | – |
-| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 15.47 µA (9.73 µA with trim_run low) | – | – |
-| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.11 to +0.27 mV | −0.05 to +0.18 mV | −0.43 to 0.00 mV |
-| trim code of the nominal part, model and transistors | model, extracted | – | 16, 16 | 16, 16 | 16, 16 |
+| core_current: worse of trim_run low and searching, with the routed logic in kit cells | extracted | ≤ 30 µA | 16.28 µA (10.45 µA with trim_run low) | – | – |
+| model_agreement: model less transistors after trim, five points | model, extracted | ±3 mV | −0.19 to −0.02 mV | −0.17 to +0.16 mV | −0.37 to +0.33 mV |
+| trim code of the nominal part, model and transistors | model, extracted | – | 17, 17 | 17, 17 | 17, 17 |
 | logic_bench: mismatches against the model, 356 parts, 427 searches | RTL | 0 | 0 | – | – |
 | logic_reset: outputs unknown after reset | RTL | 0 | 0 | – | – |
 | flow_violations: routing violations | routed | 0 | 0 | – | – |
 | flow_slack: worst setup or hold slack, slow and fast Liberty, 5 % derate | routed | ≥ 0 ns | 0.257 ns | – | – |
-| trim_step: mean step at the rail | schematic divider | 5.82 to 6.18 mV | 6.00 mV | 6.07 mV | 5.92 mV |
-| latch_hold: flag movement in non-deciding cycles | extracted mirror | ≤ 50 mV | 0.00 mV | 0.05 mV | 0.12 mV |
-| hysteresis: rising less falling threshold, 8 samples at 27 °C and 1.8 V | extracted | 35 to 65 mV | 48.5 to 50.0 mV | 48.3 to 49.8 mV | 48.6 to 50.6 mV |
-| hysteresis_points: the same for the nominal part at the five points | extracted | 35 to 65 mV | 48.5 to 49.5 mV | 48.4 to 49.7 mV | 48.6 to 50.1 mV |
-| hysteresis_agreement: model's rising threshold less the transistors', five points | model, extracted | ±3 mV | 0.00 to +0.37 mV | −0.45 to +0.35 mV | −0.42 to +0.32 mV |
+| trim_step: mean step at the rail | extracted | 5.82 to 6.18 mV | 6.00 mV | 6.07 mV | 5.92 mV |
+| latch_hold: flag movement in non-deciding cycles | extracted | ≤ 50 mV | 0.01 mV | 0.11 mV | 0.05 mV |
+| hysteresis: rising less falling threshold, 8 samples at 27 °C and 1.8 V | extracted | 35 to 65 mV | 48.2 to 52.0 mV | 47.7 to 51.8 mV | 48.3 to 52.2 mV |
+| hysteresis_points: the same for the nominal part at the five points | extracted | 35 to 65 mV | 48.6 to 49.6 mV | 48.5 to 49.4 mV | 48.3 to 49.7 mV |
+| hysteresis_agreement: model's rising threshold less the transistors', five points | model, extracted | ±3 mV | −0.30 to +0.38 mV | −0.11 to +0.23 mV | −0.24 to +0.58 mV |
 | chatter_near_trip: flag events 1 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 | chatter_far: flag events 3 and 10 mV from the settled trip | extracted | 0 | 0 | 0 | 0 |
 | mode: wrong flag events on each change of mode | extracted | 0 | 0 | 0 | 0 |
+| check_release: core check's release on a slow core sweep, out_latch alone, `signoff/core.toml` | extracted | 1.40 to 1.50 V | 1.456 V | 1.456 V | 1.458 V |
+| divider_trim_step: mean step at the rail, divider alone, `signoff/core.toml` | extracted | 5.82 to 6.18 mV | 6.00 mV | 6.07 mV | 5.92 mV |
 
-The rows from trim_step down are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for both drawn cells. Signoff leaves offset_sigma_extracted open, as its manual says for a row whose bench holds an undrawn cell: the offset bench loads the comparator with the out_latch, which is not drawn yet. The row stands in `signoff/pending` with the figures above and closes when the out_latch is drawn. The release of the function row is 8 to 10 mV above the nominal rising threshold, because the 20 mV/µs ramp adds its lag in each direction. The chatter bench runs at reltol 1e-4 (see the failure notes).
+The rows from trim_step down are the design's own. The logic and flow rows are judged at tt alone, since the RTL has no corner and the flow times its own slow and fast Liberty. In `signoff/core.toml`, DRC (the kit's KLayout deck and Magic's full rules), LVS and PEX pass for all four leaves, with areas of 1654 (comparator), 1034 (tail mirror), 2672 (out_latch) and 15601 µm² (divider). The release of the function row is 12 to 14 mV above the nominal rising threshold, because the 20 mV/µs ramp adds its lag in each direction. The chatter bench runs at reltol 1e-4 (see the failure notes).
 
 Every planted fault is caught in the same run:
 
 | Fault | Caught by |
 |---|---|
-| `trim_step_5mv.patch`: tap fractions stepped by 5 mV | trim_step at 4.89 to 5.03 mV |
-| `detector_sizes_swapped.patch`: out_latch detector sizes swapped | latch_hold, whose latch_step run at ff_hot finds no detector switching point |
+| `trim_step_5mv.patch`: tap fractions stepped by 5 mV, which the divider's layout follows | trim_step at 4.89 to 5.03 mV on the extracted divider |
+| `detector_sizes_swapped.patch`: out_latch detector sizes swapped, in the generator and so in the layout | latch_hold, whose latch_step run at ff_hot finds no detector switching point |
 | `tie_keeps_bit.patch`: the trim logic keeps a bit on a tie | logic_bench, 55 mismatches |
-| `hyst_ignores_trim_run.patch`: hyst follows the flag in the search too | mode, errors in the search and trim exit cases |
+| `hyst_ignores_trim_run.patch`: hyst follows the flag in the search too, with the NOR's trim_run gates wired to vss in the divider's layout | mode, one error at tt |
 | `pair_drain_track.patch`: an input-pair drain on the wrong track (`signoff/core.toml`) | LVS of the comparator |
+| `node_wire_off_by_one.patch`: the node12 pin's wire lands on node13 in the divider's layout (`signoff/core.toml`) | LVS of the divider |
 
 CI prints `signoff/pending`. The design benches and their results are in `doc/design_review.rst`, the design failures in `doc/failures.rst`. The one unit test kept as an expected failure is `test_short_settling_is_seen` in `tests/test_offset.py`, a listed miss: a whole search with too little settling lands only 31 µV off on its test signal, and the single-step case beside it catches the fault.
 
@@ -105,9 +108,9 @@ The figures below are from the CI run named under Results.
 
 ## Use
 
-    make          # netlists from the schematics and the drawn core's layout, then the monitor bench at tt, with the logic's flow beside them
+    make          # netlists from the schematics and the four leaves' layouts, then the monitor bench at tt, with the logic's flow beside them
     make logic    # the logic's flow and its routed netlist in kit cells, for the current bench
-    make layout   # GDS of the drawn core from layout/core.tcl into build/layout/
+    make layout   # GDS of the four drawn leaves from layout/*.tcl into build/layout/
     make test     # unit tests, the RTL test on the RTL and the routed netlist, and signoff run on every configuration in signoff/, all beside each other, with every configuration but tarmon at nice 10
 
 | Target | Runs |
@@ -118,7 +121,7 @@ The figures below are from the CI run named under Results.
 | `make offset-corners` | the offset bench on the schematic core, 30 samples at the three corners |
 | `make rtl` | the trim logic's cocotb bench around the model and its reset test, as the `rtl` bench runs them |
 | `make comparison` | the comparator beside the conventional Strong Arm `strongarm_plain` (offset over 30 samples, noise, delay and current at the three corners, schematic) into `build/comparison/`, with `summary.md` |
-| `make plot` | `doc/core_layout.png` from the GDS, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make plot` | `doc/core_layout.png` from the four leaves' GDS, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make flow` | the OpenROAD flow on the trim logic into `build/flow/`, with its violations and slacks |
 | `make gate-test` | the RTL test bench on the routed netlist of the logic |
 | `make model-bare` | the model bench at tt with the bare core's offset in place of the front-end threshold and step |
@@ -191,9 +194,12 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 | af85e07, nice 10 again | 98.2 s | 23.6 min | 14.4 |
 | b10ddb6, documents only; all 235 values equal to those of af85e07 | 120 s | 24.6 min | 12.3 |
 | 6c35311, chatter and mode time-outs raised, tests and documents; all values equal | 94.1 s | 23.1 min | 14.7 |
-| 4898330, mode time-out raised; all values equal; kept in `doc/ci_output.txt` | 169.6 s | 25.6 min | 9.0 |
+| 4898330, mode time-out raised; all values equal | 169.6 s | 25.6 min | 9.0 |
+| 2999f84, all four leaves drawn and extracted; kept in `doc/ci_output.txt` | 239 s | 51.6 min | 12.9 |
 
-The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The last four runs simulate the same benches with the same figures and took 1386 to 1533 s of wall time, while the unit read at their start took 98.2, 120, 94.1 and 169.6 s, so they count 14.4, 12.3, 14.7 and 9.0 units: within the 15 of the CI budget, and over the 14 that the plan allows in two of them (`signoff/pending`). The run of af85e07's processes took 9302 s of CPU (`times`), 82 % of its 8 cores, and that of 4898330's 10044 s. On a host as slow as the one that failed, it would take about 63 minutes. Every bench's `minutes` is at least four times its longest run in the CI runs of 0351d81, 5b788be and af85e07, scaled to a host three times slower or, where that is slower still, to one whose unit is 265 s. In the run of af85e07 the chatter bench took 413 s of wall time and the mode bench 79 s, so that their time-outs were only 3.6 and 3.8 times those runs on a host three times slower; they were raised to 85 and 25 minutes, the mode bench's after it took 94 and 98 s in the runs of 6c35311 and 4898330; the model's 400 s and the trim's 247 s stand at 4.5 and 6.1 times. The core configuration's offset bench runs at nice 10 beside the macro's configuration, where a sample of about 7 s of CPU took up to 166 s, so its time-out is 37 minutes.
+The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The last four runs simulate the same benches with the same figures and took 1386 to 1533 s of wall time, while the unit read at their start took 98.2, 120, 94.1 and 169.6 s, so they count 14.4, 12.3, 14.7 and 9.0 units: within the 15 of the CI budget, and over the 14 that the plan allows in two of them (`signoff/pending`). The run of af85e07's processes took 9302 s of CPU (`times`), 82 % of its 8 cores, and that of 4898330's 10044 s. On a host as slow as the one that failed, it would take about 63 minutes. Before the drawing every bench's `minutes` was set the same way from the runs of 0351d81, 5b788be, af85e07, 6c35311 and 4898330.
+
+With the divider and out_latch drawn every bench that holds the divider costs about twice its CPU. Before their layout keys went into `signoff/tarmon.toml`, pairs of `signoff sim` runs at tt, the old and the new netlists side by side, took 97 and 202 s for the monitor bench, 195 and 393 s for one trim sample, and 178 and 350 s for the model bench. The out_latch alone changes nothing measurable (failure notes). Since the unit is the monitor bench, the benches that hold the divider keep their figures in units, and the offset, noise, RTL and flow benches and the layout checks shrink in them. The run of 2999f84 took 16,100 s of CPU (`times`), against 9302 and 10044 s for those of af85e07 and 4898330, and 12.9 units of a monitor bench of 239 s. On the host that failed the run of 436e7e1, whose monitor bench took 265 s before the drawing, the new unit would be near 530 s, and 12.9 units would be about 114 minutes, close to the 120 that a run may take to land (`signoff/pending`). The time-outs were set from the longest run of each bench in the run of 2999f84, four times over on a host three times slower: chatter 784 s (160 minutes), model 768 s (155), trim 662 s (135), current 501 s (175 kept), monitor 314 s (80), falling 220 s (80), flow 178 s (40), mode and powerup 178 s (40 and 65), and in `signoff/core.toml` at nice 10, offset 240 s a sample (50), release 394 s (95) and divider_op 65 s (20).
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
@@ -223,12 +229,12 @@ The project needs, on PATH: `signoff` (the project's sign-off command), ngspice 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and symbols; `divider.sch` and `out_latch.sch` are typed out by `make_divider.py` and `make_out_latch.py` |
-| `layout/` | `core.tcl`, the Magic script of the drawn comparator and tail mirror |
+| `layout/` | the Magic scripts of the drawn leaves: `core.tcl` (comparator and tail mirror), `out_latch.tcl`, and `divider.tcl` with the divider's MOS cell in `divider_devices.tcl`; the last two read the generators' device tables |
 | `spice/` | the core (`tarmon_core`) and the macro (`tarmon`) above the leaves |
 | `rtl/` | `tarmon_trim.sv`, the trim search |
 | `flow/` | the OpenROAD-flow-scripts configuration of the trim logic (`config.mk`, `tarmon_trim.sdc`, `post_cts.tcl`) and `run.py`, which runs it and reads its reports |
 | `benches/` | ngspice decks of the rows and the design benches; `crossings.toml`, the crossing corners for `make crossings` |
 | `tarmon/` | Python: the model and its bench, the population, the offset bisection and the carried threshold reads, the trim bench, the logic's benches, the decision-noise estimate, waveform measurements, the gate-level netlist converter |
 | `tests/` | unit tests, the RTL test, `faults/` (planted faults), `cases/` and `fixtures/` |
-| `signoff/` | the macro's and the drawn core's configurations, the lock's copy and `pending` |
+| `signoff/` | the macro's configuration, the drawn leaves' configuration (`core.toml`), the lock's copy and `pending` |
 | `doc/` | the datasheet, design review, failure notes, the kept CI output, and the plots with their scripts |
