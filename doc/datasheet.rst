@@ -527,7 +527,7 @@ with a sigma of 0.79 mV.
 The model row takes its raw threshold from the front end rather than from the bare core,
 because the kick residue of the two input networks moves the threshold by about 10.5 mV at
 the rail at tt (3.0063 V from the front end against about 2.9958 V from the bare core's
-offset of -0.28 mV). With the bare core's offset in its place (``make model-bare``, run
+offset of -0.28 mV, ``model`` bench in the CI run named in the README, extracted). With the bare core's offset in its place (``make model-bare``, run
 before the divider was drawn, when the residue moved the threshold by 6.5 mV), the model
 picked code 15 where the transistors trimmed to code 16. Its post-trim threshold was then
 still within -1.16 to +0.28 mV of theirs, because the miss is close to one whole step

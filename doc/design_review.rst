@@ -1008,7 +1008,8 @@ wire-load estimates) and 2999f84 (all four leaves extracted):
 The kick residue at code 16 at tt, tap less reference at the decision instant, is -2.96 mV
 on the extracted divider against -1.94 mV on its schematic (``residue``, both runs side by
 side). The extracted tap sees 1.72 pF at 10 MHz against 1.52 pF before and ref 1.52
-against 1.42 pF (``divider_op``), so the two networks now differ by 0.20 pF where they
+against 1.42 pF (``divider_op`` at tt in the CI run of b6ace68, against a ``signoff sim``
+run with the divider schematic), so the two networks now differ by 0.20 pF where they
 differed by 0.10 pF. The tap and ref nets themselves carry 162 and 166 fF of extracted
 wiring, so the difference lies beyond them, through the mux gate on node16 and the string,
 and it was not split further. The residue moves the trip up by about 3 mV at the rail, which shows
@@ -1030,5 +1031,18 @@ and their ranges move as a new draw moves them, within ±4.6 mV and 47.7 to 52.2
 nominal part draws no mismatch, and its hysteresis at the five points moved by at most
 0.4 mV. Its agreement rows moved by up to 0.30 mV, with the part now at code 17.
 
-Matching tap and ref again, by loading ref with the twin of the node wiring, is open. Every
-row holds with the networks as drawn.
+Matching tap and ref again, by loading the twin node with the equal of the 32 node wires
+that the tap reaches through its mux gate, is open. Every row holds with the networks as
+drawn.
+
+The ``release`` bench on the extracted out_latch (``signoff/core.toml``, CI run of b6ace68)
+was plotted and read. On the slow sweep the hold releases as the check's tap crosses
+vref at 20/29 of the core and engages again at 20/28, as the row's figures say. On the
+10 us ramp at tt, ``ready`` rose just before the bench's decision at 8.25 us began. The hold
+started to fall, the decision then pulled ``quiet`` low, and the hold came back from 0.73
+of the core without turning ``hold_b``. The hold released at the next precharge, 8.30 us,
+where the schematic with its wire-load estimates released at 8.20 us with no dip. This is
+the release gate working as drawn: a release begun as a decision starts is taken back.
+The dip's depth depends on where ``ready`` rises in the clock period. At ss_cold and
+ff_hot in the same run the hold stays above 0.99 and 0.87 of the core before it releases.
+The powerup_hold row, which runs the whole macro, keeps 39 to 51 ns of margin.

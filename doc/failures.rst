@@ -193,11 +193,13 @@ Extracted divider doubles the CPU of every macro bench
    With all four leaves extracted the monitor bench took 202 s of CPU at tt against 97 s
    with the divider and out_latch as schematics, the two runs side by side. A trim sample
    took 393 against 195 s and the model bench 350 against 178 s. The out_latch alone
-   changes nothing measurable. In scratch copies of the monitor deck, run alone one
-   thread each, the extracted divider without its 2,427 wiring capacitors took 104 s
-   against 131 s with them, and keeping only the capacitors on the string, node, tap, ref
-   and twin nets cost as much as keeping all. Removing the capacitors of the string's
-   inner nodes saved 19 %. The kit's resistor model already puts a capacitor at each end
+   changes nothing measurable. In scratch copies of the monitor deck, three at a time and
+   one thread each, the extracted divider without its 2,427 wiring capacitors took 104 s
+   of CPU against 131 s with them, and keeping only the capacitors on the string, node,
+   tap, ref and twin nets took 133 s, as much as keeping all. In two earlier trios, whose
+   runs used two threads, removing the capacitors of the string's inner nodes saved 19 and
+   29 %.
+   The kit's resistor model already puts a capacitor at each end
    of every unit, so these nodes were not new states. Set against a pair of the old and
    new decks run side by side (93 and 161 s), the divider's extracted devices without any
    wiring capacitance would cost about 1.4 times the schematic's. That part was not
@@ -317,8 +319,9 @@ CI past its landing limit on a slow host
    the logic's flow beside the monitor bench and ``make test`` runs the tests beside both
    configurations, the core's at nice 10; the run on af85e07 took 14.4 units. In that run
    the chatter and mode benches took 413 and 79 s, so that their time-outs were only 3.6
-   and 3.8 times those runs on a host three times slower; they are now 85 and 25 minutes,
-   the mode bench's after it took 94 and 98 s in the CI runs of 6c35311 and 4898330.
+   and 3.8 times those runs on a host three times slower; they were raised to 85 and 25
+   minutes, the mode bench's after it took 94 and 98 s in the CI runs of 6c35311 and
+   4898330, and to 160 and 40 minutes once the divider was extracted.
 
 Core configuration starved at the lowest priority
    With ``signoff/core.toml`` at nice 19 beside the macro's configuration, so that its
