@@ -119,7 +119,7 @@ Operating conditions
      - 
      - 3.30 V
      - 3.60 V
-   * - reference vref
+   * - reference vref, present before vdd reaches 0.9 V
      - 
      - 1.000 V
      - 
@@ -204,14 +204,15 @@ block runs at the same corner. Limits are the specification's.
      - 5.92 mV
      - 5.82 to 6.18 mV
      - CI, trim_step
-   * - flag delay after a 1 V/us fall, worst of four clock phases, with 15 mV of trimmed error
+   * - flag delay after a 1 V/us fall from the corner's healthy rail, worst of four clock
+       phases, with 15 mV of trimmed error
      - extracted
      - 272 ns
      - 272 ns
      - 249 ns
      - ≤ 400 ns
      - CI, flag_delay
-   * - power-up hold margin, healthy rail
+   * - power-up: flag release less the core check's release, healthy rail
      - extracted
      - 50.6 ns
      - 49.0 ns
@@ -316,8 +317,10 @@ evaluation phase of the first decision after a crossing, and the logic samples i
 next rising clock edge.
 
 A crossing is seen after the wait for the next evaluation, the lag of the tap network and
-the decision itself. At 1 V/us the flag delay depends on where the crossing falls in the
-clock period (``doc/flag_delay.png``).
+the decision itself. The lag builds up over the first few hundred ns of a fall, so at the
+slow corner a fall that starts higher in the rail range than the corner's healthy rail
+gives a longer delay than the row's. At 1 V/us the flag delay depends on where the
+crossing falls in the clock period (``doc/flag_delay.png``).
 
 .. image:: flag_delay.png
 
@@ -441,8 +444,10 @@ trusted. A ratio core check compares 20/29 of vdd (20/28 once released) with vre
 releases the hold at 1.455 V of core with about 50 mV of hysteresis (``release`` bench
 in ``make design``, tail mirror extracted, 1.455 to 1.457 V over the three corners). The flag then stays asserted until the first
 valid decision. On a 10 us core ramp from 0 V, the flag is held from 0.9 V of core until
-that decision at every corner, with margins in the table above, and with a low rail it
-never falls.
+that decision at every corner. With a healthy rail the flag falls within that decision,
+and with a low rail it never falls. The hold needs vref at 1.000 V before the core
+reaches 0.9 V. Without the reference the hold releases early, and the flag can fall with
+the rail below the threshold.
 
 The hold asserts ``flag``, so ``hyst`` rises with the core and the rising threshold is in
 force from the start. A part that powers up with the rail between the two thresholds

@@ -688,6 +688,13 @@ out_latch and the divider were drawn.
        built the netlists and the layout and ran the monitor bench at tt, and then
        ``make test``. It passed in 30.9 minutes (``doc/ci_output.txt``), as did the run
        on 1341291 in 32.0.
+   * - D5
+     - minor
+     - Read later: the flag delay row named no start level, no document put vref before
+       the core, and the power-up figure read as time past the first decision.
+     - Datasheet and README say each.
+     - Reading.
+     - Mended.
 
 With hysteresis the trimmed error leans positive. The search votes with hysteresis off,
 where the part near its threshold decides in an alternating pattern, and the kick residue

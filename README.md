@@ -27,8 +27,8 @@ Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function: raw trip error at code 16, and release error against the nominal rising threshold | extracted | ±96 mV | +3.9, +14.1 mV | +1.9, +12.1 mV | +7.9, +14.1 mV |
-| flag_delay | extracted | ≤ 400 ns | 272 ns | 272 ns | 249 ns |
-| powerup_hold: margin, healthy and low rail | extracted | ≥ 0 ns | 50.6, 5694 ns | 49.0, 4790 ns | 39.3, 6482 ns |
+| flag_delay: 1 V/us fall from the corner's healthy rail, worst of four clock phases | extracted | ≤ 400 ns | 272 ns | 272 ns | 249 ns |
+| powerup_hold: flag release less the core check's release, healthy rail; end of run less the core check's release, low rail, flag never falls | extracted | ≥ 0 ns | 50.6, 5694 ns | 49.0, 4790 ns | 39.3, 6482 ns |
 | trimmed_error: 8 samples, five supply and temperature points each | extracted | ±15 mV | −2.1 to +4.3 mV | −3.3 to +3.1 mV | −3.3 to +4.6 mV |
 | offset_sigma: 30 samples (stretch 2 mV) | extracted | ≤ 4 mV | 1.78 mV | – | – |
 | offset_sigma_extracted: 30 samples, `signoff/core.toml` | extracted | ≤ 4 mV | 1.78 mV | 1.77 mV | 1.83 mV |
