@@ -319,8 +319,9 @@ next rising clock edge.
 A crossing is seen after the wait for the next evaluation, the lag of the tap network and
 the decision itself. The lag builds up over the first few hundred ns of a fall, so at the
 slow corner a fall that starts higher in the rail range than the corner's healthy rail
-gives a longer delay than the row's. At 1 V/us the flag delay depends on where the
-crossing falls in the clock period (``doc/flag_delay.png``).
+gives a longer delay than the row's. This follows from the tap network's time constant;
+no bench of the project runs a fall from above the healthy rail. At 1 V/us the flag delay
+depends on where the crossing falls in the clock period (``doc/flag_delay.png``).
 
 .. image:: flag_delay.png
 
@@ -447,7 +448,8 @@ valid decision. On a 10 us core ramp from 0 V, the flag is held from 0.9 V of co
 that decision at every corner. With a healthy rail the flag falls within that decision,
 and with a low rail it never falls. The hold needs vref at 1.000 V before the core
 reaches 0.9 V. Without the reference the hold releases early, and the flag can fall with
-the rail below the threshold.
+the rail below the threshold. This follows from the core check's ratio; no bench of the
+project powers up with vref late.
 
 The hold asserts ``flag``, so ``hyst`` rises with the core and the rising threshold is in
 force from the start. A part that powers up with the rail between the two thresholds

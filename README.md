@@ -22,7 +22,7 @@ TARMON is a trimmed brown-out monitor hard macro in SKY130 for a power-managemen
 
 ## Results
 
-Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 6c54a4d under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. Every figure in the table equals, to its printed digit, that of the runs on 8a3bb28, b6ace68 and 2999f84, the last the first with all four analog leaves drawn (the later commits changed only time-outs and documents). The run first built and ran the README's `make`, then `make test`, in 2268 s of wall time on 8 cores, 11.2 units of the 201.7 s of CPU that the monitor bench took at tt at its start; the runs of 8a3bb28, b6ace68 and 2999f84 took 2040, 2185 and 3096 s, 13.3, 12.6 and 12.9 units (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF PASS, with DRC, LVS and PEX of the four leaves, its 4 rows and 2 of 2 planted layout faults. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of all four drawn leaves (`layout/core.tcl`, `layout/out_latch.tcl`, `layout/divider.tcl`), each leaf extracted on its own; the wiring between the leaves is not drawn. The noise row stays on schematic copies of the leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed and before the divider and out_latch were drawn. The design review compares every row with its figure before the drawing.
+Every figure below was simulated in ngspice, or run in Icarus and OpenROAD, by `signoff run` in the CI run of `.ci/run` on a clean clone of commit 6c54a4d under `mktemp -d` with an empty HOME, whose output is kept in `doc/ci_output.txt`. Every figure in the table equals, to its printed digit, the one this README printed for the runs on 8a3bb28, b6ace68 and 2999f84, the last the first with all four analog leaves drawn (the later commits changed only time-outs and documents), but one: check_release at ss_cold is 1.4555 V, which the README printed as 1.456 V and the datasheet, from the same runs, as 1.455 V. The earlier runs' value files are not kept, so only the printed digits were compared. The run first built and ran the README's `make`, then `make test`, in 2268 s of wall time on 8 cores, 11.2 units of the 201.7 s of CPU that the monitor bench took at tt at its start; the runs of 8a3bb28, b6ace68 and 2999f84 took 2040, 2185 and 3096 s, 13.3, 12.6 and 12.9 units (see Run time). `signoff/tarmon.toml` ended in SIGNOFF PASS, 22 of 22 rows and 4 of 4 planted faults, and `signoff/core.toml` in SIGNOFF PASS, with DRC, LVS and PEX of the four leaves, its 4 rows and 2 of 2 planted layout faults. That clone had no `../shared` beside it, so signoff judged its lock check not applicable, and `signoff lock` in the working tree compares the two locked files. Rows marked extracted simulate Magic's extraction of all four drawn leaves (`layout/core.tcl`, `layout/out_latch.tcl`, `layout/divider.tcl`), each leaf extracted on its own; the wiring between the leaves is not drawn. The noise row stays on schematic copies of the leaves, as the specification binds it there, and the extracted estimate is printed beside it. A threshold error is at the rail and after trim unless marked raw. Offset and noise are at the comparator input. The datasheet is `doc/datasheet.rst`; its plots and its population come from the run on commit 1341291, before the threshold reads changed and before the divider and out_latch were drawn. The design review compares every row with its figure before the drawing.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -202,7 +202,7 @@ Hosts of one kind differ by three times or more in speed, and a CI run that has 
 
 The runs of 0351d81 and 5b788be differ only in time-outs, tests and documents, and gave equal figures. The last four changed the benches as listed, and the figures of the run of af85e07 equal those of 5b788be but three (see Results); of the three runs between, only the trim and model rows of 9ce5ead were compared, against the search at trtol 7 (failure notes). The host's speed moves: the monitor bench took between 104 and 172 s of CPU on it in the first runs, and 88.6, 122 and 98.2 s at the start of the last three, read each time with the logic's flow beside it. Between the runs of 1add58a and 24cef8d, 40 minutes apart, the unit rose by 38 % while the same bench inside the two signoff runs took 162 and 134 s of wall time. A single run's figure in units therefore carries about a third of spread. The last four runs simulate the same benches with the same figures and took 1386 to 1533 s of wall time, while the unit read at their start took 98.2, 120, 94.1 and 169.6 s, so they count 14.4, 12.3, 14.7 and 9.0 units: within the 15 of the CI budget, and over the 14 that the plan allows in two of them (`signoff/pending`). The run of af85e07's processes took 9302 s of CPU (`times`), 82 % of its 8 cores, and that of 4898330's 10044 s. On a host as slow as the one that failed, it would take about 63 minutes. Before the drawing every bench's `minutes` was set the same way from the runs of 0351d81, 5b788be, af85e07, 6c35311 and 4898330.
 
-With the divider and out_latch drawn every bench that holds the divider costs about twice its CPU. Before their layout keys went into `signoff/tarmon.toml`, pairs of `signoff sim` runs at tt, the old and the new netlists side by side, took 97 and 202 s for the monitor bench, 195 and 393 s for one trim sample, and 178 and 350 s for the model bench. The out_latch alone changes nothing measurable (failure notes). Since the unit is the monitor bench, the benches that hold the divider keep their figures in units, and the offset, noise, RTL and flow benches and the layout checks shrink in them. The run of 2999f84 took 16,100 s of CPU (`times`), against 9302 and 10044 s for those of af85e07 and 4898330, and 12.9 units of a monitor bench of 239 s; that of b6ace68 took 13,940 s of CPU and 12.6 units of 173.8 s, that of 8a3bb28 13,140 s and 13.3 units of 153.0 s, and that of 6c54a4d 14,805 s and 11.2 units of 201.7 s. On a host three times slower than this one the runs of 8a3bb28 and 6c54a4d would take about 102 and 113 minutes. On the host that failed the run of 436e7e1, whose monitor bench took 265 s before the drawing, the new unit would be near 530 s, and 11.2 to 13.3 units would be 99 to 117 minutes, close to the 120 that a run may take to land (`signoff/pending`). In the run of 8a3bb28 the longest bench, chatter, took 563 s, under a sixth of its time-out on a host three times slower. The time-outs were set from the longest run of each bench in the run of 2999f84, four times over on a host three times slower: chatter 784 s (160 minutes), model 768 s (155), trim 662 s (135), current 501 s (175 kept), monitor 314 s (80), falling 220 s (80), flow 178 s (40), mode and powerup 178 s (40 and 65), and in `signoff/core.toml` at nice 10, offset 240 s a sample (50), release 394 s (95) and divider_op 65 s (20).
+With the divider and out_latch drawn every bench that holds the divider costs about twice its CPU. Before their layout keys went into `signoff/tarmon.toml`, pairs of `signoff sim` runs at tt, the old and the new netlists side by side, took 97 and 202 s for the monitor bench, 195 and 393 s for one trim sample, and 178 and 350 s for the model bench. The out_latch alone changes nothing measurable (failure notes). Since the unit is the monitor bench, the benches that hold the divider keep their figures in units, and the offset, noise, RTL and flow benches and the layout checks shrink in them. The run of 2999f84 took 16,100 s of CPU (`times`), against 9302 and 10044 s for those of af85e07 and 4898330, and 12.9 units of a monitor bench of 239 s; that of b6ace68 took 13,940 s of CPU and 12.6 units of 173.8 s, that of 8a3bb28 13,140 s and 13.3 units of 153.0 s, and that of 6c54a4d 14,805 s and 11.2 units of 201.7 s. On a host three times slower than this one the runs of 8a3bb28 and 6c54a4d would take about 102 and 113 minutes. On the host that failed the run of 436e7e1, whose monitor bench took 265 s before the drawing, the new unit would be near 530 s, and 11.2 to 13.3 units would be 99 to 117 minutes, close to the 120 that a run may take to land (`signoff/pending`). In the run of 8a3bb28 the longest bench, chatter, took 563 s, under a sixth of its time-out on a host three times slower. In the run of 6c54a4d, timed from the first to the last file that each bench wrote in its run folder, the longest were the model at tt and ss_cold (658 and 657 s) and chatter at ss_cold (638 s); on a host three times slower every bench would take at most a quarter of its time-out, the largest share being one offset sample of `signoff/core.toml` at tt (240 s against 50 minutes). The time-outs were set from the longest run of each bench in the run of 2999f84, four times over on a host three times slower: chatter 784 s (160 minutes), model 768 s (155), trim 662 s (135), current 501 s (175 kept), monitor 314 s (80), falling 220 s (80), flow 178 s (40), mode and powerup 178 s (40 and 65), and in `signoff/core.toml` at nice 10, offset 240 s a sample (50), release 394 s (95) and divider_op 65 s (20).
 
 CPU of each bench at tt under `/usr/bin/time` with `signoff sim`, in units. The first column is the README's table at commit 1341291 on the host of the kept run of 0a819ea (unit 81 s). The next two were measured on the host of the CI run of 0351d81, four to six simulations at a time, at commits 436e7e1 (before) and 0351d81, against the mean of two monitor runs in the same session, 159 and 120 s, whose spread shows how far the host's speed moved during it. The last was measured after the CI run of af85e07 on the same host, eight and then five simulations at a time, against the mean of a monitor run in each batch, 127 and 106 s:
 
